@@ -78,10 +78,44 @@ build/gds/uxt_ring_%.gds: structures/build.tcl $(STRUCTURE_CODE) layout/magic.tc
 build/lef/uxt_ring_%.lef: build/gds/uxt_ring_%.gds
 	@test -s $@
 
+# Chains from structures/chain.tcl: for each stated load the chain that the
+# chooser builds and the rejected one, each with its netlist of cell
+# instances, its Verilog model and one Magic run for its views. The
+# chooser reads the committed typical Liberty.
+CHAIN_LOADS := 100ff 300ff 1000ff
+CHAINS := $(foreach load,$(CHAIN_LOADS),uxt_chain_$(load) uxt_chain_$(load)_alternate)
+CHAIN_CODE := structures/chain.tcl structures/walk.tcl lib/uxtaper__tt_025C_1v80.lib
+STRUCTURE_SPICE += $(CHAINS:%=build/spice/%.spice)
+STRUCTURE_GDS += $(CHAINS:%=build/gds/%.gds)
+STRUCTURE_LEF += $(CHAINS:%=build/lef/%.lef)
+CHAIN_VERILOG := $(CHAINS:%=build/verilog/%.v)
+
+structures: $(CHAIN_VERILOG)
+
+build/spice/uxt_chain_%.spice: $(CHAIN_CODE) $(SPICE)
+	tclsh structures/chain.tcl spice uxt_chain_$* $@
+
+build/verilog/uxt_chain_%.v: $(CHAIN_CODE)
+	tclsh structures/chain.tcl verilog uxt_chain_$* $@
+
+build/gds/uxt_chain_%.gds: structures/build.tcl $(STRUCTURE_CODE) $(CHAIN_CODE) structures/chain_floorplan.tcl layout/magic.tcl $(GDS)
+	@mkdir -p build/mag
+	CHAINS=uxt_chain_$* magic -dnull -noconsole -rcfile $(MAGICRC) structures/build.tcl > build/mag/uxt_chain_$*.magic.txt 2>&1 \
+		|| { cat build/mag/uxt_chain_$*.magic.txt; exit 1; }
+	@test -s build/lef/uxt_chain_$*.lef
+
+build/lef/uxt_chain_%.lef: build/gds/uxt_chain_%.gds
+	@test -s $@
+
+# The chain bench reads the rejected chain's extraction beside the built
+# one's, which signoff passes it.
+check: $(CHAINS:%=build/extracted/%.spice)
+
 # COMMITTED VIEWS
 views: netlists layouts structures liberty verilog $(TLEF)
-	@$(timed) { mkdir -p lef lib verilog && rm -f lef/uxt_*.lef lef/*.tlef lib/uxtaper__*.lib \
-		&& cp $(LEF) $(STRUCTURE_LEF) $(TLEF) lef/ && cp build/lib/uxtaper__*.lib lib/ && cp build/verilog/uxtaper.v verilog/; }
+	@$(timed) { mkdir -p lef lib verilog && rm -f lef/uxt_*.lef lef/*.tlef lib/uxtaper__*.lib verilog/uxt_chain_*.v \
+		&& cp $(LEF) $(STRUCTURE_LEF) $(TLEF) lef/ && cp build/lib/uxtaper__*.lib lib/ \
+		&& cp build/verilog/uxtaper.v $(CHAIN_VERILOG) verilog/; }
 
 # SIZING RUNS
 # The ngspice runs on schematic netlists that set the widths in doc/cells.md.

@@ -1,0 +1,7 @@
+// Model of uxt_chain_1000ff, written by structures/chain.tcl from the chain's description.
+module uxt_chain_1000ff (A, Y);
+    input A;
+    output Y;
+
+    assign Y = ~A;
+endmodule
