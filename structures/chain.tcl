@@ -331,27 +331,33 @@ proc chain::sum_text {stage} {
 
 proc chain::table {library} {
     variable loads
-    set lines [list \
-        "| load | Y | N_o | chain | stages | output | S | stage sums after uxt_inv_1 | cell area (um2) | rise (ps) | fall (ps) | mean (ps) | thesis at 3.37 |" \
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    variable scaling
+    variable thesis_scaling
+    set choices [list \
+        "| load | Y | N_o at $scaling | r | built | N_o at $thesis_scaling | r | the thesis builds |" \
+        "|---|---|---|---|---|---|---|---|"]
+    set candidates [list \
+        "| chain | stages | output | S | stages after uxt_inv_1 | cell area (um2) | rise (ps) | fall (ps) | mean (ps) |" \
+        "|---|---|---|---|---|---|---|---|---|"]
     foreach load_ff $loads {
         set choice [choose $library [expr {$load_ff / 1e3}]]
         set thesis [thesis_choice [dict get $choice ratio]]
-        foreach side {built alternate} {
+        lappend choices [format "| %s fF | %.1f | %.2f | %d | %d | %.2f | %d | %d |" \
+            $load_ff [dict get $choice ratio] [dict get $choice optimum] [dict get $choice r] \
+            [llength [dict get $choice built stages]] [dict get $thesis optimum] [dict get $thesis r] \
+            [dict get $thesis count]]
+        foreach side {built alternate} suffix {"" _alternate} {
             set chain [dict get $choice $side]
             set stages [dict get $chain stages]
-            set name uxt_chain_${load_ff}ff[expr {$side eq "built" ? "" : "_alternate"}]
-            set sums [join [lmap stage [lrange $stages 1 end] {sum_text $stage}] "; "]
-            lappend lines [format "| %s fF | %.1f | %.2f | %s | %d | %s | %.3f | %s | %.3f | %.1f | %.1f | %.1f | %s |" \
-                $load_ff [dict get $choice ratio] [dict get $choice optimum] $name [llength $stages] \
+            lappend candidates [format "| uxt_chain_%sff%s | %d | %s | %.3f | %s | %.3f | %.1f | %.1f | %.1f |" \
+                $load_ff $suffix [llength $stages] \
                 [expr {[llength $stages] % 2 ? "Y, inverting" : "X, buffering"}] [dict get $chain scale] \
-                $sums [area $library $stages] \
+                [join [lmap stage [lrange $stages 1 end] {sum_text $stage}] "; "] [area $library $stages] \
                 [expr {[dict get $chain timing rise delay] * 1e3}] [expr {[dict get $chain timing fall delay] * 1e3}] \
-                [expr {[dict get $chain mean] * 1e3}] \
-                [expr {$side eq "built" ? "N_o [format %.2f [dict get $thesis optimum]], [dict get $thesis count] stages" : ""}]]
+                [expr {[dict get $chain mean] * 1e3}]]
         }
     }
-    return "[join $lines \n]\n"
+    return "[join $choices \n]\n\n[join $candidates \n]\n"
 }
 
 proc chain::write {path text} {

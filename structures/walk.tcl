@@ -311,6 +311,9 @@ proc walk::nets {description} {
     set nets {}
     foreach element [concat [dict get $description loop] [dict get $description probes]] {
         lassign $element name cell input output from to
+        if {[dict exists $nets $to]} {
+            error "walk: net $to of [dict get $description name] has a second driver, $name"
+        }
         dict set nets $to driver [list $cell $output]
         dict lappend receivers $from [list $cell $input]
     }

@@ -43,7 +43,8 @@ proc chain_test::counts {choice} {
     lsort -integer [lmap side {built alternate} {llength [dict get $choice $side stages]}]
 }
 
-# The table's rows for each load, in the order chain::loads gives them.
+# The rows of both tables for each load, in the order chain::loads gives
+# them.
 proc chain_test::rows {loads} {
     variable library
     set saved $chain::loads
@@ -54,8 +55,11 @@ proc chain_test::rows {loads} {
         set chain::loads $saved
     }
     set rows {}
-    foreach line [lrange [split [string trim $text] \n] 2 end] {
-        dict lappend rows [string trim [lindex [split $line |] 1]] $line
+    foreach line [split [string trim $text] \n] {
+        set first [string trim [lindex [split $line |] 1]]
+        if {[regexp {^([0-9]+) fF$} $first -> load] || [regexp {^uxt_chain_([0-9]+)ff} $first -> load]} {
+            dict lappend rows "$load fF" $line
+        }
     }
     return $rows
 }

@@ -437,6 +437,10 @@ test walk-unsettled {a walk whose slews grow without end fails} -body {
         {node_00 0 node_01 0 node_02 0 OUT 0}
 } -returnCodes error -result {walk: uxt_ring_walk has not settled after 40 walks}
 
+test walk-second-driver {a net with two drivers fails} -body {
+    walk::nets [dict replace $buffer_ring probes {{tap uxt_inv_1 A Y node_01 node_02}}]
+} -returnCodes error -result {walk: net node_02 of uxt_ring_walk has a second driver, tap}
+
 test walk-wiring-missing {a net without wiring fails} -body {
     walk::ring $buffer_ring $cells [dict remove $buffer_wiring tap_y]
 } -returnCodes error -result {walk: no wiring is given for net tap_y of uxt_ring_walk}

@@ -104,3 +104,25 @@ showed the plan could not hold as written.
   and 2.5 to whole instances within 0.1 %.
 - **Chain length.** The chain has seven stages and the fifth is measured, so
   that the stages before and after it agree within 0.2 % at every point.
+
+## Chains
+
+- **One row.** A chain is a single row that runs from its input to its load,
+  because its signal flows one way. The longest, uxt_chain_1000ff, is 112.7 um.
+  Each stage takes its input net on the input track and drives its output net on
+  an output track above its pads, and a net steps down between the two in the
+  tap that opens the next stage. The nets of a stage of cells in parallel
+  therefore never cross, and the wiring stays on met1.
+- **Stage sums.** A stage is the sum of library inverters whose mean input
+  capacitance is nearest to its target, with at most one of each inverter
+  below uxt_inv_16, as the binary digits of a count of uxt_inv_1 would give.
+  Without that bound the nearest sum took up to three of each small inverter.
+- **Parallel cells in the walk.** Liberty has no arc for inverters in parallel.
+  Each member takes the share of the net's load that its input capacitance is
+  of the stage's, and the stage takes the mean of the members' delays and slews
+  weighted by the same shares. For inverters scaled from one design every
+  member then sees the delay of the whole stage.
+- **Input edge.** The chooser and the bench drive the chain with a 0.06 ns edge
+  from 20 to 80 %, a point of the Liberty index.
+- **Tie.** Candidates whose mean delays differ by less than 1 fs are equal, and
+  the chain of fewer stages is built because it is smaller.

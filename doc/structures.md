@@ -6,6 +6,9 @@ from that description: the netlist of cell instances that LVS compares with,
 the Magic layout, and the netlist of the rings of uxt_bank, which OpenROAD
 places and routes in its own rows. The ring bench simulates the
 extracted ring and holds it to the walk of our Liberty around its loop.
+structures/chain.tcl chooses and describes the tapered chains in the same way,
+and the chain bench holds each chain's delay at its stated load to the walk of
+our Liberty along it.
 
 ## Rings
 
@@ -258,3 +261,126 @@ differ only through the NAND and the taper, and the fault moves its high time
 by 1.3 and 4.1 points. uxt_ring_inv_1 moves by less than half a point, because
 each inverter takes one rise and one fall in either walk: its high-time row
 does not see the fault at tt, and at ss only because that row already misses.
+
+## Chains
+
+A chain drives a stated load of 100 fF, 300 fF or 1 pF from a first stage of
+uxt_inv_1. With Y the load over the input of uxt_inv_1 and S_o = 3.51, the
+scaling factor of uxt_inv_1 at tt from the taper study (doc/taper.md, Results,
+`make taper` in build/study/taper/uxt_inv_1/tt_025C_1v80), the optimum stage
+count is N_o = ln Y / ln S_o and r is its integer part. As in Performance
+Analysis and Optimized Design of CMOS Buffers, Section 3.3.2, chains of r and
+r + 1 stages are compared, each at S = Y^(1/N). Where the thesis compares its
+model, we time both candidates from the typical Liberty, and the faster is
+built. Both are drawn, so the bench can measure the choice after extraction.
+
+- Stage i after the first is the sum of library inverters whose input
+  capacitance is nearest to S^i times that of uxt_inv_1. The input of a cell is
+  the mean of its rise and fall capacitance on A, and a sum holds at most one of
+  each inverter below uxt_inv_16. Among sums equally near, the one of fewer
+  cells wins, then the one with its larger cells first.
+- The walk starts from a 0.06 ns edge, 20 to 80 %, at A and carries the slew
+  from stage to stage. Each net is loaded by the pin capacitance of the edge
+  that it carries.
+- A stage of cells in parallel splits the net's load among its members in
+  proportion to their input capacitance, and its delay and slew are the means
+  of the members' figures weighted in the same way.
+- The choice is made on the mean of the rising and the falling input edge.
+  Candidates within 1 fs of each other are equal, and then the chain of r
+  stages is built because it is smaller.
+- The chooser reads the committed typical Liberty, lib/uxtaper__tt_025C_1v80.lib,
+  the view that a user of the library has.
+
+An odd count of stages inverts, and the output pin is then Y. An even count
+buffers, and the output pin is X.
+
+| port | direction | function |
+|---|---|---|
+| A | input | chain input, the A pin of the first uxt_inv_1 |
+| Y or X | output | drives the stated load; Y is the inverse of A and X equals A |
+| VPWR | inout | supply, the top rail |
+| VGND | inout | ground, the bottom rail |
+
+### The choice
+
+From `tclsh structures/chain.tcl table` on the committed typical Liberty.
+The thesis's column takes its own S_o of 3.37 with the gamma that gives it,
+3.37 (ln 3.37 - 1) = 0.724, and its comparison of r (Y^(1/r) + gamma) with
+(r + 1) (Y^(1/(r+1)) + gamma).
+
+| load | Y | N_o at 3.51 | r | built | N_o at 3.37 | r | the thesis builds |
+|---|---|---|---|---|---|---|---|
+| 100 fF | 41.1 | 2.96 | 2 | 3 | 3.06 | 3 | 3 |
+| 300 fF | 123.3 | 3.83 | 3 | 4 | 3.96 | 3 | 4 |
+| 1000 fF | 410.8 | 4.79 | 4 | 5 | 4.95 | 4 | 5 |
+
+Both rules build the same stage count at every load. They differ at 100 fF in
+what they compare. Our S_o puts N_o just under 3, so we weigh 2 stages against
+3, while the thesis's puts it just over and weighs 3 against 4. At 300 fF and 1
+pF both compare the same pair.
+
+The candidates, with the Liberty delays of the chooser's walk at tt. Cell area
+is the sum of the cells' Liberty areas without the taps.
+
+| chain | stages | output | S | stages after uxt_inv_1 | cell area (um2) | rise (ps) | fall (ps) | mean (ps) |
+|---|---|---|---|---|---|---|---|---|
+| uxt_chain_100ff | 3 | Y, inverting | 3.451 | uxt_inv_4; uxt_inv_8 + uxt_inv_4 | 32.531 | 239.0 | 309.4 | 274.2 |
+| uxt_chain_100ff_alternate | 2 | X, buffering | 6.410 | uxt_inv_4 + uxt_inv_2 + uxt_inv_1 | 20.019 | 262.1 | 306.6 | 284.4 |
+| uxt_chain_300ff | 4 | X, buffering | 3.332 | uxt_inv_2 + uxt_inv_1; uxt_inv_8 + uxt_inv_2 + uxt_inv_1; 2 x uxt_inv_16 + uxt_inv_4 + uxt_inv_2 | 95.091 | 355.3 | 366.4 | 360.9 |
+| uxt_chain_300ff_alternate | 3 | Y, inverting | 4.977 | uxt_inv_4 + uxt_inv_1; uxt_inv_16 + uxt_inv_8 + uxt_inv_1 | 56.304 | 327.8 | 403.2 | 365.5 |
+| uxt_chain_1000ff | 5 | Y, inverting | 3.332 | uxt_inv_2 + uxt_inv_1; uxt_inv_8 + uxt_inv_2 + uxt_inv_1; 2 x uxt_inv_16 + uxt_inv_4 + uxt_inv_2; 7 x uxt_inv_16 + uxt_inv_8 + uxt_inv_4 + uxt_inv_1 | 286.525 | 431.2 | 478.0 | 454.6 |
+| uxt_chain_1000ff_alternate | 4 | X, buffering | 4.502 | uxt_inv_4 + uxt_inv_1; uxt_inv_16 + uxt_inv_4 + uxt_inv_1; 5 x uxt_inv_16 + uxt_inv_8 + uxt_inv_4 | 190.182 | 439.8 | 478.9 | 459.4 |
+
+The two candidates lie 3.7 %, 1.3 % and 1.1 % apart, less than the 5 % that
+Liberty is held to, which is why both are drawn and the bench reports the
+regret.
+
+### Floorplan and wiring
+
+A chain is one row from its input to its load. A tap opens the row and every
+stage and closes the row, and a further tap goes into a stage wherever a cell
+would lie more than 14 um from one. Each stage takes its input net on the
+input track, where an input pad of two mcons sits on each A pin. It drives its
+output net on an output track from 2.055 to 2.285 um, above pads of two mcons
+that stand along y on the p drains of Y. A cell with a met1 strap on a pin
+joins the track with its strap and gets no pad. A net steps down from the
+output track to the input track on a met1 jog in the middle of the tap that
+opens the next stage. The nets of a stage of cells in parallel therefore never
+cross, and all wiring is met1.
+
+| chain | size (um) | area (um2) |
+|---|---|---|
+| uxt_chain_100ff | 15.64 x 2.72 | 42.54 |
+| uxt_chain_100ff_alternate | 10.12 x 2.72 | 27.53 |
+| uxt_chain_300ff | 39.56 x 2.72 | 107.60 |
+| uxt_chain_300ff_alternate | 24.38 x 2.72 | 66.31 |
+| uxt_chain_1000ff | 112.70 x 2.72 | 306.54 |
+| uxt_chain_1000ff_alternate | 75.44 x 2.72 | 205.20 |
+
+The floorplan checks every met1 shape against the others of another net for
+the widened 0.16 um before Magic draws it. signoff's drc, lvs, lef and original
+checks pass on all six chains, and the yield deck finds no marker in their GDS.
+
+### Liberty walk by hand
+
+The second figure for the walk is uxt_chain_100ff_alternate at tt with A
+rising on a 0.06 ns edge and no wiring, from the typical Liberty by hand.
+
+- Stage 1, uxt_inv_1, output falling. The load is 9.236 + 4.691 + 2.434 =
+  16.361 fF. On the 0.06 ns row of cell_fall, the load lies 0.530083 of the
+  way from 10 to 22 fF, so the delay is 0.06725 + 0.530083 x 0.04186 =
+  0.089439 ns. The fall_transition row gives 0.05396 + 0.530083 x 0.05454 =
+  0.082871 ns.
+- Stage 2, output rising, input slew 0.082871 ns, 0.254119 of the way from
+  0.06 to 0.15 ns. The members' shares are 0.564513, 0.286718 and 0.148768
+  of 100 fF.
+
+| member | load (fF) | cell_rise at 0.06 ns | at 0.15 ns | at 0.082871 ns |
+|---|---|---|---|---|
+| uxt_inv_4 | 56.451 | 0.162460 | 0.203266 | 0.172829 |
+| uxt_inv_2 | 28.672 | 0.159799 | 0.200742 | 0.170204 |
+| uxt_inv_1 | 14.877 | 0.166563 | 0.207516 | 0.176970 |
+
+The stage takes 0.564513 x 0.172829 + 0.286718 x 0.170204 + 0.148768 x
+0.176970 = 0.172693 ns, and the chain 0.089439 + 0.172693 = 0.262132 ns. The
+walk gives 0.2621318 ns.
