@@ -42,8 +42,14 @@ the row says so and names the part; its open items stand in signoff/pending.
      - The r against r+1 stage choice of a chain was undefined in corner and
        edge, and an inverted choice hides inside a 5 % delay row.
      - high
-     - Not built yet: the chain chooser comes with the test structures.
-     - Pending: the chain_*_regret rows and plan:fault:chain_choice_inverted.
+     - structures/chain.tcl times r and r + 1 stages from the typical Liberty on
+       the mean of the rising and the falling input edge, and the faster is
+       built at both corners. Both candidates are drawn and extracted, and the
+       chain bench reports at tt how much slower the built one is in ngspice.
+     - The [[fault]] chain_choice_inverted, caught by the chooser's unit test
+       choose-hand, whose candidates differ by 12.9 % on a fixture worked by
+       hand. The regret rows pass at 0, 0.11 and 1.82 %. They would see the
+       inverted choice only at 100 fF (doc/structures.md, Chains).
    * - 4
      - Loading the models through the corner section of sky130.lib.spice costs
        5 to 7 s a start, too slow for characterisation on 2 cores.
@@ -71,12 +77,14 @@ the row says so and names the part; its open items stand in signoff/pending.
      - Rings and chains had no Verilog, Liberty or LEF, so the logic and lef
        checks could not run for them.
      - high
-     - Magic writes a CLASS BLOCK LEF of each ring with every port labelled on
-       metal in the top cell, and each ring's [[cell]] names its bench and the
-       reason that it has no settled output. Chains are not built yet.
-     - ``signoff run --only logic,lef -v`` lists the three drawn rings as
-       stood in by their benches and passes their LEF. The chain rows stand in
-       signoff/pending.
+     - Magic writes a CLASS BLOCK LEF of each ring and chain with every port
+       labelled on metal in the top cell, and each ring's [[cell]] names its
+       bench and the reason that it has no settled output. structures/chain.tcl
+       writes each chain's Verilog model, an inverter or a buffer as its stage
+       count gives.
+     - In the signoff run of ``make check`` the logic check simulates all six
+       chains against their models, the three drawn rings stand in by their
+       benches, and the lef check passes on every structure.
    * - 7
      - The ring prediction counted in-cell capacitance twice.
      - medium
@@ -384,3 +392,70 @@ checked each finding against the design; none is fixed in this change.
        bank ring to the walk on its own wiring.
      - Pending: plan:bank:analog_toggle.
 
+
+Review of the chains
+--------------------
+
+The chains changed the plan (doc/plan_changes.md, Chains), so they had one
+reviewer of their own, given the requirements and the plan. The reviewer ran
+the chain bench's procedures on a copy of the project with extractions of its
+own, which agreed with signoff's within 0.2 ps on uxt_chain_100ff_alternate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Liberty margins of 1.3 % and 1.1 % decide the 300 fF and 1 pF chains,
+       and ngspice finds the built chain 0.11 % and 1.82 % slower than the
+       rejected one, which is 38 % and 33 % smaller.
+     - high
+     - No change. The requirement is to build the chain that Liberty times
+       faster, and the regret rows bound the cost. A band that gives the
+       smaller chain every margin under the 3 % regret limit, as the thesis
+       weighs area (Section 3.3.2), would build 3, 3 and 4 stages; it is a
+       change of the requirement and is named in the closing note.
+     - The regret rows, 0, 0.106 and 1.816 % at tt.
+   * - 2
+     - The regret rows cannot see chain_choice_inverted at 300 fF or 1 pF,
+       and the delay rows see no wrong choice, because they hold the walk to
+       ngspice on the same chain.
+     - medium
+     - Agreed. Only the chooser's unit test catches the fault, and the fault
+       entry runs that test. doc/structures.md says which rows would see it.
+     - The [[fault]] chain_choice_inverted.
+   * - 3
+     - The rails of the 112.7 um uxt_chain_1000ff are fed where the extraction
+       puts the label. Fed at one end, the walk read -6.05 % at tt and -6.48 %
+       at ss, past the 5 % row.
+     - medium
+     - Not fixed yet: via landings in the taps of the last stage for the level
+       above, and a bench fed there.
+     - Pending: plan:chain:rail_feed.
+   * - 4
+     - The choice is made on the mean of both edges while the delay rows judge
+       the worse edge. At 300 fF the rejected chain's edges differ by 76 ps
+       against 11 ps for the built one.
+     - low
+     - No change. The requirement names the mean. doc/structures.md gives both
+       edges of both candidates at both corners.
+     - The chain results table of doc/structures.md.
+   * - 5
+     - The bench took any netlist of the right name and ports as the rejected
+       chain, so a stale extraction with other stage sums would pass unseen.
+     - low
+     - The bench now holds each extraction to its description by fingers and
+       width of each kit device before it simulates.
+     - Unit tests devices-match, devices-finger-missing, devices-wider,
+       devices-other-chain and devices-width-garbled.
+   * - 6
+     - A chain name with a leading zero, uxt_chain_0100ff, was read as octal
+       and sized for 64 fF.
+     - low
+     - The name must give its load without a leading zero.
+     - Unit test name-leading-zero.

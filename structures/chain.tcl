@@ -225,7 +225,7 @@ proc chain::thesis_choice {ratio} {
 # and the output is Y for an odd count of stages and X for an even one.
 
 proc chain::parse_name {name} {
-    if {![regexp {^uxt_chain_([0-9]+)ff(_alternate)?$} $name -> load_ff alternate]} {
+    if {![regexp {^uxt_chain_([1-9][0-9]*)ff(_alternate)?$} $name -> load_ff alternate]} {
         error "chain: $name is not the name of a chain"
     }
     return [list $load_ff [expr {$alternate ne ""}]]

@@ -323,6 +323,94 @@ proc chain_bench::wiring {description subcircuits path extracted} {
     return $wiring
 }
 
+# DEVICES
+# A chain's extraction must hold the transistors of its description: for
+# each kit device, as many fingers and as much width as the cells' own
+# extractions hold for the cells that the description places. A stale
+# netlist of the other chain of a load fails here.
+
+proc chain_bench::devices {text name source} {
+    set devices {}
+    set inside 0
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq $name}]
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match x* $first]} {
+            continue
+        }
+        set model [lsearch -inline -glob $words sky130_fd_pr__*]
+        if {$model eq ""} {
+            continue
+        }
+        set width ""
+        set count 1
+        foreach word $words {
+            if {[regexp {^w=(.+)$} $word -> value]} {
+                set width [walk::number $value "the width of [lindex $words 0] in $source"]
+            } elseif {[regexp {^m=(.+)$} $word -> value]} {
+                set count [walk::number $value "the m of [lindex $words 0] in $source"]
+            }
+        }
+        if {$width eq ""} {
+            error "chain_bench: [lindex $words 0] in $source has no width"
+        }
+        foreach {key value} [list "$model count" $count "$model width" [expr {$count * $width}]] {
+            if {![dict exists $devices $key]} {
+                dict set devices $key 0
+            }
+            dict set devices $key [expr {[dict get $devices $key] + $value}]
+        }
+    }
+    if {![dict size $devices]} {
+        error "chain_bench: $source holds no kit device in $name"
+    }
+    return $devices
+}
+
+proc chain_bench::read_text {path} {
+    if {![file readable $path]} {
+        error "chain_bench: cannot read netlist $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc chain_bench::check_devices {description netlist {extracted ""}} {
+    if {$extracted eq ""} {
+        set extracted $chain_bench::extracted
+    }
+    set name [dict get $description name]
+    set found [devices [read_text $netlist] $name $netlist]
+    set expected {}
+    foreach element [dict get $description elements] {
+        set cell [lindex $element 1]
+        set path [file join $extracted $cell.spice]
+        dict for {key value} [devices [read_text $path] $cell $path] {
+            if {![dict exists $expected $key]} {
+                dict set expected $key 0
+            }
+            dict set expected $key [expr {[dict get $expected $key] + $value}]
+        }
+    }
+    foreach key [lsort -unique [concat [dict keys $found] [dict keys $expected]]] {
+        set have [expr {[dict exists $found $key] ? [dict get $found $key] : 0}]
+        set want [expr {[dict exists $expected $key] ? [dict get $expected $key] : 0}]
+        if {abs($have - $want) > 1e-6 * max(1.0, abs($want))} {
+            error "chain_bench: $netlist holds [format %g $have] of $key where the cells of $name hold [format %g $want]"
+        }
+    }
+}
+
 # A stand-in for a chain's extraction: the reference netlist with each
 # cell's own extraction, so no net carries wiring.
 proc chain_bench::stand_in {name {extracted ""}} {
@@ -402,8 +490,12 @@ proc chain_bench::inputs {name alternate_path} {
     set alternate [alternate_netlist $name $alternate_path]
     set corner [dict get $settings corner]
     set library [walk::library [file join $chain_bench::root build lib uxtaper__$corner.lib]]
+    set built [chain::describe $name]
+    set other [chain::describe ${name}_alternate]
+    check_devices $built [dict get $settings netlist]
+    check_devices $other $alternate
     return [dict create settings $settings load_ff $load_ff library $library \
-        built [chain::describe $name] alternate [chain::describe ${name}_alternate] \
+        built $built alternate $other \
         built_netlist [dict get $settings netlist] alternate_netlist $alternate \
         ramp_ns [ramp $library $chain::input_slew]]
 }

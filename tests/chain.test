@@ -232,6 +232,15 @@ test describe-polarity {the output is Y for an odd count of stages and X for an 
         [llength [dict get $even stages]] [dict get $even output] [dict get $even nets]
 } -result {3 Y {A node_01 node_02 Y} 4 X {A node_01 node_02 node_03 X}}
 
+# Tcl reads a leading zero as octal, so 0100 would be 64 fF.
+test name-leading-zero {a chain name whose load starts with a zero is refused} -body {
+    chain::parse_name uxt_chain_0100ff
+} -returnCodes error -result {chain: uxt_chain_0100ff is not the name of a chain}
+
+test name-alternate {the alternate of a load is read as such} -body {
+    chain::parse_name uxt_chain_300ff_alternate
+} -result {300 1}
+
 test verilog-polarity {the model of an odd chain inverts and of an even chain buffers} -body {
     set odd [chain::verilog [chain::describe uxt_chain_100ff $chain_test::library]]
     set even [chain::verilog [chain::describe uxt_chain_300ff $chain_test::library]]

@@ -171,6 +171,47 @@ test stand-in-extraction-missing {a stand-in without a cell's extraction fails} 
     chain_bench::stand_in uxt_chain_100ff [file join $cases chain_bench_no_such]
 } -returnCodes error -match glob -result {chain_bench: cannot read netlist *chain_bench_no_such*uxt_inv_1.spice}
 
+# DEVICES
+# By hand, the flat case holds the pfet fingers 0.98, 2 x 0.98 and 0.98,
+# four of 3.92 um, and the nfet fingers 0.645, 2 x 0.645 and 0.645, four
+# of 2.58 um. uxt_inv_1 twice and uxt_inv_2 once hold the same.
+
+test devices-match {a chain's extraction holds its cells' fingers and widths} -body {
+    chain_bench::check_devices $chain_bench_test::chain [file join $cases chain_bench_flat.spice] \
+        $chain_bench_test::extracted
+} -result {}
+
+test devices-finger-missing {an extraction one nfet finger short fails} -setup {
+    set path [variant chain_bench_flat.spice chain_bench_short.spice {
+        "sky130_fd_pr__nfet_01v8 w=0.645 l=0.15 m=2" "sky130_fd_pr__nfet_01v8 w=0.645 l=0.15"
+    }]
+} -body {
+    chain_bench::check_devices $chain_bench_test::chain $path $chain_bench_test::extracted
+} -returnCodes error -match glob -result {chain_bench: * holds 3 of sky130_fd_pr__nfet_01v8 count where the cells of uxt_chain_test hold 4}
+
+test devices-wider {an extraction with one pfet 0.1 um wider fails} -setup {
+    set path [variant chain_bench_flat.spice chain_bench_wider.spice {
+        "Xstage_1_1_0 node_01__stage_1_1_t0 A__stage_1_1_t1 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=0.98"
+        "Xstage_1_1_0 node_01__stage_1_1_t0 A__stage_1_1_t1 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1.08"
+    }]
+} -body {
+    chain_bench::check_devices $chain_bench_test::chain $path $chain_bench_test::extracted
+} -returnCodes error -match glob -result {chain_bench: * holds 4.02 of sky130_fd_pr__pfet_01v8_hvt width where the cells of uxt_chain_test hold 3.92}
+
+test devices-other-chain {a netlist of another chain holds none of this one's devices} -body {
+    chain_bench::check_devices [dict replace $chain_bench_test::chain name uxt_chain_other] \
+        [file join $cases chain_bench_flat.spice] $chain_bench_test::extracted
+} -returnCodes error -match glob -result {chain_bench: * holds no kit device in uxt_chain_other}
+
+test devices-width-garbled {a width that is not a number fails} -setup {
+    set path [variant chain_bench_flat.spice chain_bench_garbled_width.spice {
+        "Xstage_2_2_1 X__stage_2_2_t1 node_01__stage_2_2_t0 VGND VGND sky130_fd_pr__nfet_01v8 w=0.645"
+        "Xstage_2_2_1 X__stage_2_2_t1 node_01__stage_2_2_t0 VGND VGND sky130_fd_pr__nfet_01v8 w=0.6x5"
+    }]
+} -body {
+    chain_bench::check_devices $chain_bench_test::chain $path $chain_bench_test::extracted
+} -returnCodes error -match glob -result {*is not a number}
+
 # THE WALK
 # The wiring of each net after a stage goes to chain::timing in stage
 # order, and the input net's does not.

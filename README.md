@@ -15,7 +15,7 @@ are drawn 0.02 um wider than the kit's minimum.
     make char     # characterise every drawn cell at both corners again (CELL=... CORNER=... for one)
     make sizing   # the ngspice runs on schematic netlists behind doc/cells.md
     make block    # the bank's logic bench, then uxt_bank placed, routed and written to GDS
-    make structures  # the ring structures' netlists, layouts and LEF
+    make structures  # the rings' and chains' netlists, layouts and LEF, and the chains' Verilog models
     make taper    # stage delay against fanout and the optimum taper; doc/taper.md
     make compare  # our cells beside the kit's of the same function and drive on one bench; tables in build/study/compare/
 
@@ -116,7 +116,7 @@ made while the list holds a row.
 | cells/CELL/ | the schematic, the symbol and the cell's generator call |
 | layout/ | rules.tcl with the kit minima and the relaxed rules, the row template, device and cell procedures, the Magic painter |
 | rules/ | relaxed.lydrc, the yield deck, and yield.tcl, which writes its values from layout/rules.tcl, runs it and reads its reports |
-| structures/ | the ring description, its floorplan and Magic layout, the ring bench and the Liberty walk |
+| structures/ | the ring description and the chain chooser, their floorplans and Magic layouts, the ring and chain benches and the Liberty walk |
 | study/ | kit.toml, which extracts the kit's cells for the comparison only, compare.tcl, the comparison with the kit, and taper.tcl, the taper study and its bench |
 | block/ | the bank's Verilog writer, logic bench, OpenROAD flow and GDS script, the technology LEF writer, and the bank's committed Verilog |
 | char/ | the characteriser, the Liberty writer, lib2v and the power report |

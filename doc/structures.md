@@ -348,7 +348,7 @@ output track to the input track on a met1 jog in the middle of the tap that
 opens the next stage. The nets of a stage of cells in parallel therefore never
 cross, and all wiring is met1.
 
-| chain | size (um) | area (um2) |
+| chain | LEF size (um) | LEF area (um2) |
 |---|---|---|
 | uxt_chain_100ff | 15.64 x 2.72 | 42.54 |
 | uxt_chain_100ff_alternate | 10.12 x 2.72 | 27.53 |
@@ -384,3 +384,75 @@ rising on a 0.06 ns edge and no wiring, from the typical Liberty by hand.
 The stage takes 0.564513 x 0.172829 + 0.286718 x 0.170204 + 0.148768 x
 0.176970 = 0.172693 ns, and the chain 0.089439 + 0.172693 = 0.262132 ns. The
 walk gives 0.2621318 ns.
+
+### Bench
+
+structures/chain_bench.tcl is the bench that signoff runs for each load at each
+corner. signoff passes the built chain's rc extraction, and the bench reads the
+rejected chain's from build/extracted/, which `make check` writes with `signoff
+extract` before signoff runs. Before any simulation the bench holds each
+extraction to its description: for each kit device it must hold as many
+fingers and as much width as the cells' own extractions hold for the cells
+that the description places, so a stale netlist of the other chain fails.
+
+A drives each chain with a linear ramp of 0.1 ns from 0 to 100 %, which is
+0.06 ns from 20 to 80 %, rising and then falling 2.5 ns later, with the stated
+load from the output to VGND. Delays are read from A at half of vdd to the
+output at half of vdd, and the output must lie within 1 % of vdd of its rail
+before A moves again and at the end of the run. The maximum step is 10 ps,
+fixed by halving from 10 ps until each of the four delays of a load moved by
+less than 0.2 %; the largest move from 10 to 5 ps was 0.045 %. Each run is one
+ngspice thread with KLU, as in the ring bench.
+
+The walk is the chooser's walk at the corner's Liberty with each net's wiring
+added. The wiring of a net is its total in the flat extraction less the output
+node of every driver and the input node of every receiver in their own cell
+extractions, as for a ring, but with every member of a stage counted.
+
+| figure | definition |
+|---|---|
+| rise_ps, fall_ps, mean_ps | ngspice delay of the built chain for a rising and a falling A, and their mean |
+| walk_rise_ps, walk_fall_ps | the same from the walk |
+| delay_error_pct | the walk less ngspice over ngspice, in %, on the edge where it is larger |
+| alternate_rise_ps, alternate_fall_ps, alternate_mean_ps | ngspice delays of the rejected chain |
+| regret_pct | at tt only, the built chain's mean less the rejected chain's, over the rejected chain's, in %, and 0 where the built chain is faster |
+| cpu_s | user and system time of both ngspice runs |
+
+### Results
+
+From the signoff run of `make check` on this machine, at the commit that added
+the bench. Delays are in ps, rise / fall, for a rising and a falling A.
+
+| load | corner | built, ngspice | built, walk | delay error % | rejected, ngspice | built mean | rejected mean | regret % | bench CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| 100 fF | tt | 242.97 / 314.18 | 243.56 / 316.27 | 0.666 | 268.59 / 318.06 | 278.58 | 293.33 | 0 | 1.1 |
+| | ss | 351.02 / 440.62 | 346.98 / 438.30 | -1.149 | 382.72 / 448.60 | 395.82 | 415.66 | | 0.7 |
+| 300 fF | tt | 365.17 / 380.26 | 365.65 / 379.92 | 0.129 | 331.96 / 412.68 | 372.72 | 372.32 | 0.106 | 2.0 |
+| | ss | 525.63 / 545.65 | 515.44 / 538.08 | -1.938 | 481.33 / 582.24 | 535.64 | 531.78 | | 2.0 |
+| 1 pF | tt | 453.55 / 508.32 | 443.25 / 492.77 | -3.059 | 454.44 / 490.27 | 480.94 | 472.36 | 1.816 | 7.3 |
+| | ss | 656.37 / 723.26 | 632.55 / 693.47 | -4.118 | 652.63 / 700.32 | 689.81 | 676.48 | | 5.9 |
+
+Every delay and regret row passes. The chain bench takes 19 CPU-s over the
+three loads and both corners.
+
+- At 100 fF the built chain of three stages is 5.0 % faster than the rejected
+  chain of two, close to the 3.7 % that the chooser's Liberty walk gave.
+- At 300 fF and 1 pF Liberty put the built chain ahead by 1.3 % and 1.1 %, but
+  in ngspice it is 0.11 % and 1.82 % slower. Both stay inside the 3 % regret
+  row. The rejected chains are also 38 % and 33 % smaller, so at these loads the
+  choice costs area for no speed.
+- The walk is fastest on the 1 pF chain, -3.06 % at tt and -4.12 % at ss. Its
+  last two nets carry 5.7 and 4.9 fF of wiring, and the walk takes wire
+  capacitance but not the resistance of the 70 um output bar and of the rails.
+  Each uxt_inv_16 of its last stage also takes 0.128 pF, past the last load
+  point of its table, so the lookup extends the table's last two points.
+
+The fault chain_choice_inverted builds the slower candidate. The chooser's unit
+test choose-hand fails on it, and that is the test that signoff's faults check
+runs. From the delays above, the regret rows would see the inverted choice
+only at 100 fF, at 5.3 %. At 300 fF and 1 pF the inverted choice is the one
+that ngspice finds faster.
+
+The rails of uxt_chain_1000ff run 112.7 um, and the bench feeds them where the
+extraction puts the supply labels. How a die would feed them is open in
+signoff/pending.
