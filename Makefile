@@ -54,7 +54,7 @@ build/lef/%.lef: build/gds/%.gds
 # STRUCTURES
 # Rings from structures/ring.tcl: the netlist of cell instances that LVS
 # compares with, and one Magic run a ring for its .mag, GDS and LEF.
-RINGS := uxt_inv_1 uxt_buf_4 uxt_clkbuf_8
+RINGS := uxt_inv_1 uxt_inv_2 uxt_inv_4 uxt_inv_8 uxt_inv_16 uxt_buf_4 uxt_buf_8 uxt_clkbuf_8 uxt_clkbuf_16
 RING_NAMES := $(RINGS:uxt_%=uxt_ring_%)
 STRUCTURE_SPICE := $(RING_NAMES:%=build/spice/%.spice)
 STRUCTURE_GDS := $(RING_NAMES:%=build/gds/%.gds)

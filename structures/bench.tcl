@@ -8,13 +8,37 @@ namespace eval bench {
             tt_025C_1v80 {step_ps 5 period_ns 3.0}
             ss_100C_1v60 {step_ps 10 period_ns 4.5}
         }
+        uxt_ring_inv_2 {
+            tt_025C_1v80 {step_ps 5 period_ns 2.6}
+            ss_100C_1v60 {step_ps 10 period_ns 3.9}
+        }
+        uxt_ring_inv_4 {
+            tt_025C_1v80 {step_ps 5 period_ns 2.65}
+            ss_100C_1v60 {step_ps 10 period_ns 3.95}
+        }
+        uxt_ring_inv_8 {
+            tt_025C_1v80 {step_ps 5 period_ns 2.95}
+            ss_100C_1v60 {step_ps 10 period_ns 4.4}
+        }
+        uxt_ring_inv_16 {
+            tt_025C_1v80 {step_ps 5 period_ns 3.1}
+            ss_100C_1v60 {step_ps 10 period_ns 4.5}
+        }
         uxt_ring_buf_4 {
             tt_025C_1v80 {step_ps 5 period_ns 2.85}
             ss_100C_1v60 {step_ps 10 period_ns 4.2}
         }
+        uxt_ring_buf_8 {
+            tt_025C_1v80 {step_ps 10 period_ns 3.3}
+            ss_100C_1v60 {step_ps 10 period_ns 4.9}
+        }
         uxt_ring_clkbuf_8 {
             tt_025C_1v80 {step_ps 10 period_ns 4.15}
             ss_100C_1v60 {step_ps 10 period_ns 5.95}
+        }
+        uxt_ring_clkbuf_16 {
+            tt_025C_1v80 {step_ps 10 period_ns 6.2}
+            ss_100C_1v60 {step_ps 20 period_ns 8.25}
         }
     }
 

@@ -31,8 +31,7 @@ more than four times the input of the inverter of its own drive.
 | uxt_ring_clkbuf_16 | uxt_inv_2, uxt_inv_4 | 15 x uxt_clkbuf_16 | 3 | 1.97 |
 
 The ratios are input capacitances from the typical Liberty, checked by the
-unit test ring-taper-rule. Only the first, the sixth and the eighth ring are
-drawn so far.
+unit test ring-taper-rule. All nine rings are drawn.
 
 With EN low the NAND gives 1 and every node settles. A uxt_inv_1 taps node_01,
 the first node after the NAND, so that the tap loads the first stage after the
@@ -113,9 +112,11 @@ restoring inverter to OUT, which carries the bench's 2.5 fF.
 
 `tclsh structures/bench.tcl -halve RING` runs the deck at a maximum step of
 40 ps and halves it until two runs differ by less than 0.2 % in period; the
-coarser of that pair is fixed in the bench's table. The periods below are in ps,
-from runs on the extractions of build/extracted/ made while the bench was
-written.
+coarser of that pair is fixed in the bench's table. The periods below are in ps.
+The first three rings were halved on the extractions of build/extracted/ made
+while the bench was written. The other six were halved from 20 ps (`-from 20`)
+on signoff's extractions, each run as a command bench of `signoff sim` at one
+corner.
 
 | ring | corner | 40 ps | 20 ps | 10 ps | 5 ps | 2.5 ps | fixed |
 |---|---|---|---|---|---|---|---|
@@ -125,6 +126,18 @@ written.
 | uxt_ring_buf_4 | ss | 4073.27 | 4019.03 | 3999.36 | 3995.56 | | 10 ps |
 | uxt_ring_clkbuf_8 | tt | 4039.07 | 3968.05 | 3946.29 | 3940.75 | | 10 ps |
 | uxt_ring_clkbuf_8 | ss | 5718.03 | 5671.77 | 5659.27 | 5656.21 | | 10 ps |
+| uxt_ring_inv_2 | tt | | 2510.16 | 2475.97 | 2469.03 | 2467.22 | 5 ps |
+| uxt_ring_inv_2 | ss | | 3710.50 | 3693.32 | 3689.26 | | 10 ps |
+| uxt_ring_inv_4 | tt | | 2559.49 | 2525.23 | 2518.42 | 2516.75 | 5 ps |
+| uxt_ring_inv_4 | ss | | 3751.66 | 3735.55 | 3731.77 | | 10 ps |
+| uxt_ring_inv_8 | tt | | 2820.63 | 2807.05 | 2800.59 | 2798.86 | 5 ps |
+| uxt_ring_inv_8 | ss | | 4171.75 | 4156.78 | 4152.92 | | 10 ps |
+| uxt_ring_inv_16 | tt | | 2949.46 | 2927.06 | 2920.94 | 2919.33 | 5 ps |
+| uxt_ring_inv_16 | ss | | 4314.97 | 4301.40 | 4297.81 | | 10 ps |
+| uxt_ring_buf_8 | tt | | 3160.32 | 3138.65 | 3133.06 | | 10 ps |
+| uxt_ring_buf_8 | ss | | 4662.95 | 4649.95 | 4646.70 | | 10 ps |
+| uxt_ring_clkbuf_16 | tt | | 5878.04 | 5862.24 | 5858.52 | | 10 ps |
+| uxt_ring_clkbuf_16 | ss | | 7856.01 | 7845.99 | | | 20 ps |
 
 The moves shrink three to four times at each halving, as a second-order method
 gives, so the period at the fixed step lies 0.07 to 0.19 % above that of a
@@ -157,24 +170,52 @@ run that trial.
 
 ### Results
 
-From `signoff run signoff/uxtaper.toml` in `make check`, on the rings as drawn
-now. Times are in ps and errors are the walk against ngspice.
+From the signoff run of the nine rings on this machine, `signoff run
+signoff/uxtaper.toml` after `make views` with every ring drawn, eight benches
+at a time. Times are in ps and errors are the walk against ngspice. A bold
+error misses its 5 % row and stands in signoff/pending.
 
-| ring | stages | rows | size um | area um2 | corner | period | high | period error % | high error % | swing % | start | stop | bench CPU s |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| uxt_ring_inv_1 | NAND + 30 | 2 | 25.30 x 5.44 | 152.03 | tt | 2834.9 | 1416.6 | -2.26 | -2.07 | 100.05 | 0.054 | 0.309 | 4.6 |
-| | | | | | ss | 4288.9 | 2144.5 | **-5.22** | -5.00 | 100.06 | 0.055 | 0.338 | 3.9 |
-| uxt_ring_buf_4 | NAND + 15 | 2 | 41.40 x 5.44 | 247.34 | tt | 2688.3 | 1217.8 | -1.19 | -2.59 | 100.01 | 0.086 | 0.297 | 15.4 |
-| | | | | | ss | 3999.4 | 1833.0 | -2.15 | -3.49 | 100.01 | 0.088 | 0.331 | 9.8 |
-| uxt_ring_clkbuf_8 | NAND + 2 + 15 | 2 | 129.72 x 5.44 | 770.19 | tt | 3671.7 | 1863.2 | -2.98 | -4.65 | 99.97 | 0.045 | 0.049 | 93.1 |
-| | | | | | ss | 5474.7 | 2826.8 | -3.78 | **-5.08** | 99.98 | 0.046 | 0.200 | 125.2 |
+| ring | stages | size um | area um2 | corner | period | high | period error % | high error % | swing % | start | stop | bench CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| uxt_ring_inv_1 | NAND + 30 | 25.30 x 5.44 | 152.03 | tt | 2834.9 | 1416.6 | -2.26 | -2.07 | 100.05 | 0.054 | 0.309 | 6.4 |
+| | | | | ss | 4288.9 | 2144.5 | **-5.22** | -5.00 | 100.06 | 0.055 | 0.338 | 5.3 |
+| uxt_ring_inv_2 | NAND + 30 | 33.58 x 5.44 | 201.04 | tt | 2469.0 | 1221.7 | -1.06 | -1.14 | 100.00 | 0.058 | 0.324 | 12.6 |
+| | | | | ss | 3693.3 | 1830.7 | -3.90 | -4.03 | 100.01 | 0.059 | 0.312 | 10.0 |
+| uxt_ring_inv_4 | NAND + 30 | 46.92 x 5.44 | 280.02 | tt | 2518.4 | 1233.0 | 0.57 | 0.29 | 100.01 | 0.061 | 0.325 | 31.2 |
+| | | | | ss | 3735.6 | 1834.5 | -2.28 | -2.68 | 100.00 | 0.064 | 0.306 | 26.2 |
+| uxt_ring_inv_8 | NAND + 2 + 30 | 85.56 x 5.44 | 508.76 | tt | 2800.6 | 1392.1 | -1.59 | -1.75 | 99.95 | 0.059 | 0.320 | 86.0 |
+| | | | | ss | 4156.8 | 2069.2 | -3.87 | -3.99 | 99.94 | 0.060 | 0.301 | 73.7 |
+| uxt_ring_inv_16 | NAND + 2 + 30 | 146.28 x 5.44 | 868.23 | tt | 2920.2 | 1441.7 | -3.19 | -3.55 | 99.93 | 0.062 | 0.291 | 207.4 |
+| | | | | ss | 4301.3 | 2127.9 | **-5.75** | **-6.09** | 99.93 | 0.064 | 0.344 | 159.8 |
+| uxt_ring_buf_4 | NAND + 15 | 41.40 x 5.44 | 247.34 | tt | 2688.3 | 1217.9 | -1.19 | -2.59 | 100.01 | 0.086 | 0.297 | 22.3 |
+| | | | | ss | 3999.4 | 1833.0 | -2.15 | -3.49 | 100.01 | 0.088 | 0.331 | 11.4 |
+| uxt_ring_buf_8 | NAND + 15 | 57.96 x 5.44 | 345.37 | tt | 3138.7 | 1357.4 | -1.98 | -3.63 | 100.00 | 0.082 | 0.326 | 32.1 |
+| | | | | ss | 4650.0 | 2044.2 | -2.40 | -3.86 | 100.00 | 0.084 | 0.317 | 45.2 |
+| uxt_ring_clkbuf_8 | NAND + 2 + 15 | 129.72 x 5.44 | 770.19 | tt | 3671.3 | 1863.0 | -2.97 | -4.64 | 99.98 | 0.045 | 0.049 | 87.7 |
+| | | | | ss | 5474.2 | 2826.5 | -3.77 | **-5.06** | 99.98 | 0.046 | 0.200 | 123.3 |
+| uxt_ring_clkbuf_16 | NAND + 2 + 15 | 210.68 x 5.44 | 1249.48 | tt | 5859.5 | 2904.2 | **-6.92** | **-5.81** | 100.04 | 0.028 | 0.300 | 209.3 |
+| | | | | ss | 7853.4 | 3962.4 | **-7.28** | **-5.81** | 100.03 | 0.032 | 0.327 | 151.7 |
 
-The uxt_inv_1 and uxt_buf_4 rows and their CPU times are those of the runs that
-fixed the steps, each alone on the machine; the signoff run gave the same
-figures. The uxt_clkbuf_8 rows are from the signoff run of the last `make check`,
-on the cell with its strapped input, beside other work on the machine; two
-benches sharing the machine took up to a third more CPU time. Two rows miss
-their 5 % limit at ss and stand in signoff/pending.
+Size is the LEF's and area signoff's area figure. The nine benches took 1302
+CPU-s, 21.7 CPU-min, with eight sharing the machine; alone, the first three
+rings' benches ran about a third faster. Of the 90 ring rows 82 pass. The
+misses are the ring of uxt_inv_1 at ss, the high time of the uxt_clkbuf_8 ring
+at ss, and the rings of uxt_inv_16 at ss and of uxt_clkbuf_16 at both corners,
+where the walk runs fastest (Supply of the wide rings, below).
+
+### Mismatch spread
+
+The row ring_inv_1_spread runs the uxt_inv_1 ring's bench at tt on 30
+mismatch samples with signoff's fixed seeds and reports the sample standard
+deviation of the period over its mean. It is a stretch row, printed and
+gating nothing, and it is the spread against which a measured die is judged.
+
+| ring | corner | samples | least period ps | greatest ps | mean ps | sigma ps | sigma / mean | CPU s |
+|---|---|---|---|---|---|---|---|---|
+| uxt_ring_inv_1 | tt | 30 | 2816.2 | 2870.7 | 2838.1 | 13.5 | 0.475 % | 154.7 |
+
+From the same signoff run. signoff printed 0.004751766, and the ratio
+computed again from the 30 periods in the runs' logs is the same.
 
 The wiring of one net was summed by hand as a second figure: node_05 of
 uxt_ring_inv_1 holds 16 capacitors, 0.91623 fF in all, less 0.34535 fF of
@@ -236,6 +277,34 @@ check allows. We leave the definition as charge over the whole swing.
 
 The bottom row of the uxt_inv_1 ring is about 1.7 % slower per stage than the
 top row with the same 0.2 fF of wiring; we have not found why.
+
+### Supply of the wide rings
+
+The rings of uxt_inv_16 and uxt_clkbuf_16 miss their rows by more than the
+others, and the wide cells draw the most current. We ran the ring bench by hand
+on copies of signoff's extraction in which resistors between two pieces of
+VPWR or of VGND were set to 1 mohm, at the step of the bench's table. Errors
+are the walk against ngspice, period / high, in %.
+
+| ring | corner | as extracted | met1 rail pieces shorted | every supply resistor shorted |
+|---|---|---|---|---|
+| uxt_ring_inv_1 | ss | -5.22 / -5.00 | -5.21 / -4.98 | -1.33 / -1.23 |
+| uxt_ring_inv_16 | tt | -3.20 / -3.56 | | +4.39 / +3.98 |
+| uxt_ring_inv_16 | ss | -5.75 / -6.09 | -4.58 / -4.93 | +0.40 / +0.01 |
+| uxt_ring_clkbuf_8 | tt | -2.98 / -4.65 | | +4.00 / +1.65 |
+| uxt_ring_clkbuf_16 | tt | -6.92 / -5.81 | -6.24 / -5.10 | -1.77 / -1.25 |
+| uxt_ring_clkbuf_16 | ss | -7.28 / -5.81 | | -2.58 / -1.79 |
+
+The met1 rail pieces are the resistors under 2 ohm. The rails of the long
+rows, fed at the one point where the extraction puts the label, cost the wide
+rings about one point and uxt_inv_1 nothing. The rest of the walk's bias lies
+in the larger supply resistances of the flat ring, its li1 and contact paths
+and the well pieces between taps. Shorting those also removes the supply paths
+inside each cell that its own extraction holds and its Liberty already
+carries, so the last column overshoots. We did not separate the two shares.
+A met3 strap over each rail, fed through via stacks in the inner taps, would
+take the first point back; it is not drawn, and the two rings' rows stand in
+signoff/pending.
 
 ### The rise and fall fault
 
