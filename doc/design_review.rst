@@ -434,8 +434,10 @@ own, which agreed with signoff's within 0.2 ps on uxt_chain_100ff_alternate.
        puts the label. Fed at one end, the walk read -6.05 % at tt and -6.48 %
        at ss, past the 5 % row.
      - medium
-     - Not fixed yet: via landings in the taps of the last stage for the level
-       above, and a bench fed there.
+     - Not fixed yet. A met3 strap over the rails, joined through via stacks
+       in the taps, was drawn as a trial; fed at the label it moved the 1 pF
+       chain's delay by 0.4 %, and it was not kept. A bench that feeds the
+       rails where the level above would is not written.
      - Pending: plan:chain:rail_feed.
    * - 4
      - The choice is made on the mean of both edges while the delay rows judge

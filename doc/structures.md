@@ -286,7 +286,7 @@ on copies of signoff's extraction in which resistors between two pieces of
 VPWR or of VGND were set to 1 mohm, at the step of the bench's table. Errors
 are the walk against ngspice, period / high, in %.
 
-| ring | corner | as extracted | met1 rail pieces shorted | every supply resistor shorted |
+| ring | corner | as extracted | supply resistors under 2 ohm shorted | every supply resistor shorted |
 |---|---|---|---|---|
 | uxt_ring_inv_1 | ss | -5.22 / -5.00 | -5.21 / -4.98 | -1.33 / -1.23 |
 | uxt_ring_inv_16 | tt | -3.20 / -3.56 | | +4.39 / +3.98 |
@@ -295,16 +295,21 @@ are the walk against ngspice, period / high, in %.
 | uxt_ring_clkbuf_16 | tt | -6.92 / -5.81 | -6.24 / -5.10 | -1.77 / -1.25 |
 | uxt_ring_clkbuf_16 | ss | -7.28 / -5.81 | | -2.58 / -1.79 |
 
-The met1 rail pieces are the resistors under 2 ohm. The rails of the long
-rows, fed at the one point where the extraction puts the label, cost the wide
-rings about one point and uxt_inv_1 nothing. The rest of the walk's bias lies
-in the larger supply resistances of the flat ring, its li1 and contact paths
-and the well pieces between taps. Shorting those also removes the supply paths
-inside each cell that its own extraction holds and its Liberty already
-carries, so the last column overshoots. We did not separate the two shares.
-A met3 strap over each rail, fed through via stacks in the inner taps, would
-take the first point back; it is not drawn, and the two rings' rows stand in
-signoff/pending.
+To see what the met1 rails themselves cost, we then drew a met3 strap over
+each rail of every ring and chain, joined to the rail through two via1 and two
+via2 cuts in the taps, and ran the benches in `signoff sim` on that layout. The
+strap passed signoff's drc, lvs, lef and original checks and the yield deck.
+It moved the ngspice period of the uxt_inv_16 ring at ss from 4301.3 to 4299.4
+ps and of the uxt_clkbuf_16 ring at tt from 5859.5 to 5860.3 ps, and the mean
+delay of uxt_chain_1000ff from 480.94 to 479.10 ps at tt. The rails fed at one
+label therefore cost the rings nothing that matters, and the strap is not kept.
+
+The walk's bias lies instead in the larger supply resistances of the flat ring,
+its li1 and contact paths and the well pieces between taps. Shorting every
+supply resistor also removes the paths inside each cell that its own
+extraction holds and its Liberty already carries, so the last column
+overshoots. We did not separate the two shares, and the rows of the two rings
+stand in signoff/pending.
 
 ### The rise and fall fault
 
