@@ -269,5 +269,31 @@ $(BLOCK)/uxt_bank.gds: block/gds.tcl $(BLOCK)/uxt_bank.odb $(TLEF) $(GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) block/gds.tcl > $(BLOCK)/gds.txt 2>&1 \
 		|| { tail -30 $(BLOCK)/gds.txt; exit 1; }
 
+# BANK IN NGSPICE
+# signoff extract gives the routed bank's netlist with parasitics through
+# block/analog_bank.toml, because signoff/uxtaper.toml holds the bank only
+# under [routed]. Each address then runs once in ngspice at tt, and
+# bank-analog runs them all, about 139 CPU-min. One run costs 4 to 14
+# CPU-min and holds 3.3 GB, so make check runs address 6 alone, the
+# cheapest ring that meets its limit, the restored buffer ring of uxt_buf_8.
+BANK_ANALOG := $(BLOCK)/analog
+BANK_ANALOG_CI := 6
+
+.PHONY: bank-analog bank-analog-ci
+
+$(BANK_ANALOG)/uxt_bank.schematic.spice: block/analog.tcl $(BLOCK)/uxt_bank.v $(SPICE)
+	tclsh block/analog.tcl -schematic $(BLOCK)/uxt_bank.v $@
+
+$(BANK_ANALOG)/uxt_bank.spice: block/analog_bank.toml $(BANK_ANALOG)/uxt_bank.schematic.spice $(BLOCK)/uxt_bank.gds
+	signoff extract block/analog_bank.toml uxt_bank --to $(BANK_ANALOG) --out $(BANK_ANALOG)/signoff
+
+bank-analog: $(BANK_ANALOG)/uxt_bank.spice $(BLOCK)/uxt_bank.gds
+	@$(timed) tclsh block/analog.tcl
+
+bank-analog-ci: $(BANK_ANALOG)/uxt_bank.spice $(BLOCK)/uxt_bank.gds
+	@$(timed) tclsh block/analog.tcl $(BANK_ANALOG_CI)
+
+check: bank-analog-ci
+
 clean:
 	rm -rf build

@@ -156,10 +156,16 @@ the row says so and names the part; its open items stand in signoff/pending.
        wiring moves the walk's period by about 15 %.
      - medium
      - block/bank.tcl places each ring from the description that builds the
-       ring structures, taper and probes included. The bank's analog run is not
-       built yet.
-     - Unit tests bench-runs and block-ring-stages on the bank's netlist. The
-       analog run stands in signoff/pending as plan:bank:analog_toggle.
+       ring structures, taper and probes included. block/analog.tcl runs the
+       extracted bank in ngspice for each address and holds each ring's period
+       to the walk on the bank's own wiring.
+     - The RINGS AS MEASURED tests of tests/block.test compare every bank ring
+       with its structure instance by instance. ``make bank-analog``: the bank's
+       rings run 2 to 25 % slower than the structures, uxt_clkbuf_16's 4.9 %
+       faster, and seven of nine meet the walk within 5 %; the uxt_inv_1 and
+       uxt_clkbuf_8 rings miss at -5.24 and -5.73 % and stand in
+       signoff/pending. ``make check`` runs address 6 (doc/structures.md, The
+       bank in ngspice).
 
 Yield check against signoff
 ---------------------------

@@ -336,6 +336,70 @@ by 1.3 and 4.1 points. uxt_ring_inv_1 moves by less than half a point, because
 each inverter takes one rise and one fall in either walk: its high-time row
 does not see the fault at tt, and at ss only because that row already misses.
 
+## The bank in ngspice
+
+uxt_bank takes its rings from the same description as the ring structures.
+The unit tests under RINGS AS MEASURED in tests/block.test compare each ring of
+the bank with its structure instance by instance, by cell, instance name and
+the net on every signal pin, and fail on five planted differences.
+
+OpenROAD routes the bank's rings in its own rows, so their nets carry more
+wire than the abutted structures. block/analog.tcl runs the routed bank in
+ngspice at tt, one run for each address. `signoff extract` cannot extract the
+bank through signoff/uxtaper.toml, which holds it only under [routed]
+("uxt_bank is not in library.cells and has no [[cell]] entry"), so
+block/analog_bank.toml lists it as a cell whose schematic is the routed
+Verilog written as SPICE. signoff extract then runs LVS on it and writes a
+flat rc netlist with the Verilog's net names, 4,991 devices. ADDR is set from
+the start and EN rises after every ring node has settled at its idle level.
+Each ring runs at the step that halving fixed for its structure.
+
+The check fails when OUT makes no full-swing edge or fewer edges than two
+periods need, when an address without a ring moves OUT, when a ring node has
+not settled before EN rises, or on any ngspice error or garbled output. It
+holds each bank ring's period to the walk on the bank's own wiring within the
+5 % of the ring rows. `make bank-analog` runs every address. `make check` runs
+address 6 alone, because one run takes 4 to 14 CPU-min and 3.3 GB.
+
+From `make bank-analog` on this machine, two runs at a time. Errors are the walk
+against ngspice, and the structure periods are those of the Results above.
+
+| address | ring | bank period ps | walk on the bank's wiring ps | error % | structure period ps | bank over structure % | CPU s |
+|---|---|---|---|---|---|---|---|
+| 0 | uxt_ring_inv_1 | 3547.9 | 3362.0 | **-5.24** | 2834.9 | +25.2 | 856.1 |
+| 1 | uxt_ring_inv_2 | 2726.4 | 2636.6 | -3.29 | 2469.0 | +10.4 | 772.8 |
+| 2 | uxt_ring_inv_4 | 2735.9 | 2653.0 | -3.03 | 2518.4 | +8.6 | 792.6 |
+| 3 | uxt_ring_inv_8 | 2911.5 | 2819.9 | -3.14 | 2800.6 | +4.0 | 790.5 |
+| 4 | uxt_ring_inv_16 | 2990.1 | 2873.6 | -3.89 | 2920.2 | +2.4 | 806.1 |
+| 5 | uxt_ring_buf_4 | 2844.4 | 2745.1 | -3.49 | 2688.3 | +5.8 | 770.1 |
+| 6 | uxt_ring_buf_8 | 3288.1 | 3146.7 | -4.30 | 3138.7 | +4.8 | 514.5 |
+| 7 | uxt_ring_clkbuf_8 | 3856.4 | 3635.4 | **-5.73** | 3671.3 | +5.0 | 561.2 |
+| 8 | uxt_ring_clkbuf_16 | 5574.3 | 5552.9 | -0.38 | 5859.5 | -4.9 | 734.2 |
+
+Every ring toggled with a swing of 99.93 to 99.99 % of vdd. The seven
+addresses without a ring, 9 to 15, held OUT between 1.799 and 1.827 V for
+4.37 ns with EN high, at 232 to 268 CPU-s each. All sixteen runs took 8,365
+CPU-s, about 139 CPU-min. The runs of addresses 0 and 5 were made with a
+longer window than the others, 10.6 and 8.7 ns, so their CPU times are a
+little higher.
+
+- The bank's rings run slower than the structures, by a quarter for
+  uxt_inv_1, whose loop nets carry 1.30 fF each of routed wiring against 0.20
+  fF in the structure. The wide rings, whose own input loads dwarf the
+  wiring, differ by 2 to 5 %.
+- The uxt_clkbuf_16 ring is the one bank ring faster than its structure, and
+  the walk agrees with it within 0.4 %. We have not found why.
+- The walk runs fast on eight of the nine bank rings, as on the structures,
+  and misses the 5 % on the uxt_inv_1 and uxt_clkbuf_8 rings. Both stand in
+  signoff/pending.
+- Two checks of the step: the uxt_inv_1 ring at 10 ps gave 3552.8 ps against
+  3547.9 ps at 5 ps, and the uxt_buf_8 ring at 5 ps 3282.8 ps against 3288.1
+  ps at 10 ps, both within 0.2 %.
+- Three extractions of the same GDS gave between 64,532 and 64,727 resistors,
+  because Magic builds the resistor networks in another order on each run. The
+  capacitances and the walk did not change, and the periods of addresses 6
+  and 8 moved by 0.07 % at most.
+
 ## Chains
 
 A chain drives a stated load of 100 fF, 300 fF or 1 pF from a first stage of
