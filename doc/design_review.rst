@@ -136,9 +136,9 @@ the row says so and names the part; its open items stand in signoff/pending.
      - The ring bench fixes its step by halving until the period moves less
        than 0.2 %, runs KLU in one thread and expands the kit's models with
        ``-D skywaterpdk``. Chains get no Liberty.
-     - Each bench prints cpu_s: 4.6, 15.4 and 60.0 s at tt and 3.9, 9.8 and
-       91.8 s at ss for the three drawn rings. All nine are estimated at about
-       15 CPU-min, six of them from stand-ins without wiring.
+     - Each bench prints cpu_s. The nine ring benches took 21.7 CPU-min at both
+       corners in one signoff run with eight benches sharing the machine, the
+       three chain benches 19 CPU-s (doc/structures.md).
    * - 12
      - The optimum scaling factor depends on the edge that drives the measured
        stage: 3.48 for uxt_inv_1 at tt in a chain of fanout S, 4.79 behind a

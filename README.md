@@ -15,6 +15,7 @@ are drawn 0.02 um wider than the kit's minimum.
     make char     # characterise every drawn cell at both corners again (CELL=... CORNER=... for one)
     make sizing   # the ngspice runs on schematic netlists behind doc/cells.md
     make block    # the bank's logic bench, then uxt_bank placed, routed and written to GDS
+    make bank-analog  # the extracted bank in ngspice at every address, about 139 CPU-min; make check runs address 6
     make structures  # the rings' and chains' netlists, layouts and LEF, and the chains' Verilog models
     make taper    # stage delay against fanout and the optimum taper; doc/taper.md
     make compare  # our cells beside the kit's of the same function and drive on one bench; tables in build/study/compare/
