@@ -170,9 +170,9 @@ run that trial.
 
 ### Results
 
-From the signoff run of the nine rings on this machine, `signoff run
-signoff/uxtaper.toml` after `make views` with every ring drawn, eight benches
-at a time. Times are in ps and errors are the walk against ngspice. A bold
+From `signoff run signoff/uxtaper.toml` on this machine after `make views`
+with every ring drawn, on the tree of commit 70082c4, eight benches at a
+time. Times are in ps and errors are the walk against ngspice. A bold
 error misses its 5 % row and stands in signoff/pending.
 
 | ring | stages | size um | area um2 | corner | period | high | period error % | high error % | swing % | start | stop | bench CPU s |
@@ -558,8 +558,8 @@ extractions, as for a ring, but with every member of a stage counted.
 
 ### Results
 
-From the signoff run of `make check` on this machine, at the commit that added
-the bench. Delays are in ps, rise / fall, for a rising and a falling A.
+From the signoff run of `make check` on this machine at commit 7d20012, which
+added the bench. Delays are in ps, rise / fall, for a rising and a falling A.
 
 | load | corner | built, ngspice | built, walk | delay error % | rejected, ngspice | built mean | rejected mean | regret % | bench CPU s |
 |---|---|---|---|---|---|---|---|---|---|
