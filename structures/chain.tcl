@@ -271,22 +271,8 @@ proc chain::instances {description} {
 # NETLIST AND MODEL
 
 proc chain::spice {description} {
-    set name [dict get $description name]
-    set lines [list "* $name, written by structures/chain.tcl" \
-        ".subckt $name A [dict get $description output] VPWR VGND"]
-    foreach instance [instances $description] {
-        lassign $instance cell instance_name connections
-        set nets {}
-        foreach port [ring::ports $cell] {
-            if {![dict exists $connections $port]} {
-                error "chain: $instance_name leaves port $port of $cell open"
-            }
-            lappend nets [dict get $connections $port]
-        }
-        lappend lines "X$instance_name [join $nets] $cell"
-    }
-    lappend lines ".ends $name"
-    return "[join $lines \n]\n"
+    return [ring::subcircuit [dict get $description name] [list A [dict get $description output] VPWR VGND] \
+        [instances $description] structures/chain.tcl]
 }
 
 proc chain::verilog {description} {

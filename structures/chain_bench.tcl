@@ -285,42 +285,14 @@ proc chain_bench::nets {description} {
     return $nets
 }
 
-# Wiring of each chain net in pF: its total in the chain netlist less the
-# output node of every driver and the input node of every receiver as
-# their own extractions give them.
+# Wiring of each chain net in pF, as walk::subtracted takes it, with every
+# member of a stage among the pins of its nets.
 proc chain_bench::wiring {description subcircuits path extracted} {
-    set name [dict get $description name]
-    if {![dict exists $subcircuits $name]} {
-        error "chain_bench: $path holds no subcircuit $name"
+    set ends {}
+    dict for {net entry} [nets $description] {
+        dict set ends $net [concat [dict get $entry drivers] [dict get $entry receivers]]
     }
-    foreach element [dict get $description elements] {
-        set cell [lindex $element 1]
-        if {![dict exists $subcircuits $cell]
-            && [lsearch -index 1 [dict get $subcircuits $name instances] $cell] >= 0} {
-            error "chain_bench: $path places $cell in $name but does not define it"
-        }
-    }
-    set totals [walk::net_totals [walk::flat_capacitors $subcircuits $name $path]]
-    set nodes {}
-    set wiring {}
-    dict for {net ends} [nets $description] {
-        if {![dict exists $totals $net]} {
-            error "chain_bench: $path has no capacitance on net $net of $name"
-        }
-        set farads [dict get $totals $net]
-        foreach end [concat [dict get $ends drivers] [dict get $ends receivers]] {
-            if {![dict exists $nodes $end]} {
-                dict set nodes $end [walk::cell_node $extracted {*}$end]
-            }
-            set farads [expr {$farads - [dict get $nodes $end]}]
-        }
-        set picofarads [walk::picofarads $farads]
-        if {$picofarads < -$walk::wiring_tolerance} {
-            error "chain_bench: net $net of $name comes out at [format %.4f [expr {$picofarads * 1e3}]] fF of wiring in $path"
-        }
-        dict set wiring $net [expr {max($picofarads, 0.0)}]
-    }
-    return $wiring
+    return [walk::subtracted [dict get $description name] $ends $subcircuits $path $extracted]
 }
 
 # DEVICES
@@ -375,27 +347,17 @@ proc chain_bench::devices {text name source} {
     return $devices
 }
 
-proc chain_bench::read_text {path} {
-    if {![file readable $path]} {
-        error "chain_bench: cannot read netlist $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc chain_bench::check_devices {description netlist {extracted ""}} {
     if {$extracted eq ""} {
         set extracted $chain_bench::extracted
     }
     set name [dict get $description name]
-    set found [devices [read_text $netlist] $name $netlist]
+    set found [devices [walk::read_text $netlist] $name $netlist]
     set expected {}
     foreach element [dict get $description elements] {
         set cell [lindex $element 1]
         set path [file join $extracted $cell.spice]
-        dict for {key value} [devices [read_text $path] $cell $path] {
+        dict for {key value} [devices [walk::read_text $path] $cell $path] {
             if {![dict exists $expected $key]} {
                 dict set expected $key 0
             }
@@ -418,17 +380,8 @@ proc chain_bench::stand_in {name {extracted ""}} {
         set extracted $chain_bench::extracted
     }
     set description [chain::describe $name]
-    set text [chain::spice $description]
-    foreach cell [lsort -unique [lmap element [dict get $description elements] {lindex $element 1}]] {
-        set path [file join $extracted $cell.spice]
-        if {![file readable $path]} {
-            error "chain_bench: cannot read netlist $path"
-        }
-        set handle [open $path]
-        append text [read $handle]
-        close $handle
-    }
-    return $text
+    return [walk::with_cells [chain::spice $description] \
+        [lmap element [dict get $description elements] {lindex $element 1}] $extracted]
 }
 
 # THE WALK

@@ -141,14 +141,19 @@ proc ring::ports {cell} {
 }
 
 proc ring::spice {description} {
-    set name [dict get $description name]
-    set lines [list "* $name, written by structures/ring.tcl" ".subckt $name EN OUT VPWR VGND"]
-    foreach instance [instances $description] {
+    return [subcircuit [dict get $description name] {EN OUT VPWR VGND} [instances $description] structures/ring.tcl]
+}
+
+# A subcircuit of cell instances, each {cell name {pin net ...}}, as the
+# structures write their LVS references.
+proc ring::subcircuit {name ports instances writer} {
+    set lines [list "* $name, written by $writer" ".subckt $name [join $ports]"]
+    foreach instance $instances {
         lassign $instance cell instance_name connections
         set nets {}
         foreach port [ports $cell] {
             if {![dict exists $connections $port]} {
-                error "ring: $instance_name leaves port $port of $cell open"
+                error "$name: $instance_name leaves port $port of $cell open"
             }
             lappend nets [dict get $connections $port]
         }

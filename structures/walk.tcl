@@ -228,14 +228,18 @@ proc walk::netlist {text source} {
     return $subcircuits
 }
 
-proc walk::read_netlist {path} {
+proc walk::read_text {path} {
     if {![file readable $path]} {
         error "walk: cannot read netlist $path"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    return [netlist $text $path]
+    return $text
+}
+
+proc walk::read_netlist {path} {
+    return [netlist [read_text $path] $path]
 }
 
 # Every capacitor of a subcircuit with the instances of subcircuits that
@@ -340,25 +344,32 @@ proc walk::cell_node {extracted cell pin} {
     return [dict get $totals $pin]
 }
 
-# Wiring of each ring net in pF: its total in the ring netlist less the
-# driver's output node and the receivers' input nodes as their own
-# extractions give them, which the Liberty tables already hold.
+# Wiring of each net in pF: its total in the structure's netlist less the
+# node of every pin on it as the cells' own extractions give them, which
+# the Liberty tables already hold. ends holds each net's pins, each
+# {cell pin}, drivers and receivers alike.
 proc walk::wiring {description path {extracted ""}} {
     return [net_wiring $description [read_netlist $path] $path $extracted]
 }
 
 proc walk::net_wiring {description subcircuits path extracted} {
+    set ends {}
+    dict for {net entry} [nets $description] {
+        dict set ends $net [concat [list [dict get $entry driver]] [dict get $entry receivers]]
+    }
+    return [subtracted [dict get $description name] $ends $subcircuits $path $extracted]
+}
+
+proc walk::subtracted {name ends subcircuits path extracted} {
     variable root
     variable wiring_tolerance
     if {$extracted eq ""} {
         set extracted [file join $root build extracted]
     }
-    set name [dict get $description name]
     if {![dict exists $subcircuits $name]} {
         error "walk: $path holds no subcircuit $name"
     }
-    foreach element [concat [dict get $description loop] [dict get $description probes]] {
-        set cell [lindex $element 1]
+    foreach cell [lsort -unique [lmap end [concat {*}[dict values $ends]] {lindex $end 0}]] {
         if {![dict exists $subcircuits $cell]
             && [lsearch -index 1 [dict get $subcircuits $name instances] $cell] >= 0} {
             error "walk: $path places $cell in $name but does not define it"
@@ -367,12 +378,12 @@ proc walk::net_wiring {description subcircuits path extracted} {
     set totals [net_totals [flat_capacitors $subcircuits $name $path]]
     set nodes {}
     set wiring {}
-    dict for {net ends} [nets $description] {
+    dict for {net pins} $ends {
         if {![dict exists $totals $net]} {
             error "walk: $path has no capacitance on net $net of $name"
         }
         set farads [dict get $totals $net]
-        foreach end [concat [list [dict get $ends driver]] [dict get $ends receivers]] {
+        foreach end $pins {
             if {![dict exists $nodes $end]} {
                 dict set nodes $end [cell_node $extracted {*}$end]
             }
@@ -390,22 +401,20 @@ proc walk::net_wiring {description subcircuits path extracted} {
 # The stand-in for a ring not yet drawn: the LVS reference netlist with
 # each cell's own extraction, so no net carries wiring.
 proc walk::stand_in {description {extracted ""}} {
+    set cells [lmap element [concat [dict get $description loop] [dict get $description probes]] {
+        lindex $element 1
+    }]
+    return [with_cells [ring::spice $description] $cells $extracted]
+}
+
+# A netlist of cell instances with each cell's own extraction after it.
+proc walk::with_cells {text cells extracted} {
     variable root
     if {$extracted eq ""} {
         set extracted [file join $root build extracted]
     }
-    set text [ring::spice $description]
-    set cells [lsort -unique [lmap element [concat [dict get $description loop] [dict get $description probes]] {
-        lindex $element 1
-    }]]
-    foreach cell $cells {
-        set path [file join $extracted $cell.spice]
-        if {![file readable $path]} {
-            error "walk: cannot read netlist $path"
-        }
-        set handle [open $path]
-        append text [read $handle]
-        close $handle
+    foreach cell [lsort -unique $cells] {
+        append text [read_text [file join $extracted $cell.spice]]
     }
     return $text
 }

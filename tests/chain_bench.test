@@ -132,11 +132,11 @@ test wiring-negative {a net 0.011 fF below zero fails} -setup {
     chain_bench_test::wiring $path
 } -cleanup {
     removeFile chain_bench_negative.spice
-} -returnCodes error -match glob -result {chain_bench: net X of uxt_chain_test comes out at -0.0110 fF of wiring in *}
+} -returnCodes error -match glob -result {walk: net X of uxt_chain_test comes out at -0.0110 fF of wiring in *}
 
 test wiring-other-subcircuit {a netlist without the chain fails} -body {
     chain_bench_test::wiring [file join $chain_bench_test::extracted uxt_inv_1.spice]
-} -returnCodes error -match glob -result {chain_bench: * holds no subcircuit uxt_chain_test}
+} -returnCodes error -match glob -result {walk: * holds no subcircuit uxt_chain_test}
 
 test wiring-net-absent {a chain net with no capacitance fails} -setup {
     set path [variant chain_bench_flat.spice chain_bench_renamed.spice {
@@ -146,7 +146,7 @@ test wiring-net-absent {a chain net with no capacitance fails} -setup {
     chain_bench_test::wiring $path
 } -cleanup {
     removeFile chain_bench_renamed.spice
-} -returnCodes error -match glob -result {chain_bench: * has no capacitance on net A of uxt_chain_test}
+} -returnCodes error -match glob -result {walk: * has no capacitance on net A of uxt_chain_test}
 
 test wiring-cell-undefined {a hierarchical netlist without a cell's subcircuit fails} -setup {
     set path [variant chain_bench_stand_in.spice chain_bench_no_inv_2.spice [list ".subckt uxt_inv_2 A" ".subckt uxt_inv_3 A"]]
@@ -154,7 +154,7 @@ test wiring-cell-undefined {a hierarchical netlist without a cell's subcircuit f
     chain_bench_test::wiring $path
 } -cleanup {
     removeFile chain_bench_no_inv_2.spice
-} -returnCodes error -match glob -result {chain_bench: * places uxt_inv_2 in uxt_chain_test but does not define it}
+} -returnCodes error -match glob -result {walk: * places uxt_inv_2 in uxt_chain_test but does not define it}
 
 test wiring-cell-extraction-missing {a missing cell extraction fails} -body {
     chain_bench_test::wiring [file join $cases chain_bench_flat.spice] [file join $cases chain_bench_no_such]
@@ -169,7 +169,7 @@ test wiring-real-stand-in {the stand-in of uxt_chain_1000ff carries no wiring on
 
 test stand-in-extraction-missing {a stand-in without a cell's extraction fails} -body {
     chain_bench::stand_in uxt_chain_100ff [file join $cases chain_bench_no_such]
-} -returnCodes error -match glob -result {chain_bench: cannot read netlist *chain_bench_no_such*uxt_inv_1.spice}
+} -returnCodes error -match glob -result {walk: cannot read netlist *chain_bench_no_such*uxt_inv_1.spice}
 
 # DEVICES
 # By hand, the flat case holds the pfet fingers 0.98, 2 x 0.98 and 0.98,
