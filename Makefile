@@ -1,6 +1,7 @@
 SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 .DELETE_ON_ERROR:
+.NOTINTERMEDIATE:
 .SECONDEXPANSION:
 
 PDK_ROOT ?= /opt/pdk
