@@ -20,32 +20,30 @@ LEF := $(CELLS:%=build/lef/%.lef)
 KIT_TLEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 TLEF := build/lef/uxtaper_route.tlef build/lef/uxtaper_layout.tlef
 
-# Every target reports its own wall time, so the budget can be read from
-# any CI log.
-timed = TIMEFORMAT='make $@: %R s wall'; time
+# Every step reports its wall and CPU time and when it started, so that
+# the budget and the idle cores can be read from any log of make check.
+timed = TIMEFORMAT="make $@: %R s wall, %U s user, %S s sys, from $$(date +%s.%N)"; time
 
 .PHONY: all netlists layouts gds lef views sizing test check power clean
 
 all: views
 
 # SCHEMATIC NETLISTS
-netlists:
-	@$(timed) $(MAKE) --no-print-directory $(SPICE)
+netlists: $(SPICE)
 
 build/spice/%.spice: cells/$$*/$$*.sch
 	@mkdir -p build/spice $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set lvs_netlist 1; set top_subckt 1" \
+	@$(timed) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl "set lvs_netlist 1; set top_subckt 1" \
 		-o build/spice -N $*.spice $< > build/spice/$*.xschem.txt 2>&1
 	@grep -q "^.subckt $* " $@ || { echo "xschem wrote no subcircuit $*"; exit 1; }
 
 # LAYOUTS
 # One Magic run a cell writes its .mag, GDS and LEF together.
-layouts gds lef:
-	@$(timed) $(MAKE) --no-print-directory $(GDS)
+layouts gds lef: $(GDS)
 
 build/gds/%.gds: cells/$$*/$$*.tcl $(LAYOUT)
 	@mkdir -p build/mag build/gds build/lef
-	CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/mag/$*.magic.txt 2>&1 \
+	@$(timed) CELLS=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/mag/$*.magic.txt 2>&1 \
 		|| { cat build/mag/$*.magic.txt; exit 1; }
 	@test -s build/lef/$*.lef
 
@@ -64,15 +62,12 @@ STRUCTURE_CODE := structures/ring.tcl structures/floorplan.tcl
 
 .PHONY: structures
 
-structures: $(STRUCTURE_SPICE)
-	@$(timed) $(MAKE) --no-print-directory $(STRUCTURE_GDS)
-
 build/spice/uxt_ring_%.spice: $(STRUCTURE_CODE) $(SPICE)
 	tclsh structures/ring.tcl uxt_$* $@
 
 build/gds/uxt_ring_%.gds: structures/build.tcl $(STRUCTURE_CODE) layout/magic.tcl $(GDS)
 	@mkdir -p build/mag
-	RINGS=uxt_$* magic -dnull -noconsole -rcfile $(MAGICRC) structures/build.tcl > build/mag/uxt_ring_$*.magic.txt 2>&1 \
+	@$(timed) RINGS=uxt_$* magic -dnull -noconsole -rcfile $(MAGICRC) structures/build.tcl > build/mag/uxt_ring_$*.magic.txt 2>&1 \
 		|| { cat build/mag/uxt_ring_$*.magic.txt; exit 1; }
 	@test -s build/lef/uxt_ring_$*.lef
 
@@ -90,8 +85,9 @@ STRUCTURE_SPICE += $(CHAINS:%=build/spice/%.spice)
 STRUCTURE_GDS += $(CHAINS:%=build/gds/%.gds)
 STRUCTURE_LEF += $(CHAINS:%=build/lef/%.lef)
 CHAIN_VERILOG := $(CHAINS:%=build/verilog/%.v)
+CHAIN_EXTRACTED := $(CHAINS:%=build/extracted/%.spice)
 
-structures: $(CHAIN_VERILOG)
+structures: $(STRUCTURE_SPICE) $(STRUCTURE_GDS) $(CHAIN_VERILOG)
 
 build/spice/uxt_chain_%.spice: $(CHAIN_CODE) $(SPICE)
 	tclsh structures/chain.tcl spice uxt_chain_$* $@
@@ -101,16 +97,12 @@ build/verilog/uxt_chain_%.v: $(CHAIN_CODE)
 
 build/gds/uxt_chain_%.gds: structures/build.tcl $(STRUCTURE_CODE) $(CHAIN_CODE) structures/chain_floorplan.tcl layout/magic.tcl $(GDS)
 	@mkdir -p build/mag
-	CHAINS=uxt_chain_$* magic -dnull -noconsole -rcfile $(MAGICRC) structures/build.tcl > build/mag/uxt_chain_$*.magic.txt 2>&1 \
+	@$(timed) CHAINS=uxt_chain_$* magic -dnull -noconsole -rcfile $(MAGICRC) structures/build.tcl > build/mag/uxt_chain_$*.magic.txt 2>&1 \
 		|| { cat build/mag/uxt_chain_$*.magic.txt; exit 1; }
 	@test -s build/lef/uxt_chain_$*.lef
 
 build/lef/uxt_chain_%.lef: build/gds/uxt_chain_%.gds
 	@test -s $@
-
-# The chain bench reads the rejected chain's extraction beside the built
-# one's, which signoff passes it.
-check: $(CHAINS:%=build/extracted/%.spice)
 
 # COMMITTED VIEWS
 views: netlists layouts structures liberty verilog $(TLEF)
@@ -131,14 +123,29 @@ sizing: netlists
 	done
 
 # CHECKS
+# make check runs as many steps at once as make -j allows. The unit tests,
+# the power report and the yield check wait for what they read, and the
+# signoff run for them, while the comparison with the kit and the bank's
+# analog run go on beside it. The chain bench reads the rejected chain's
+# extraction beside the built one's, which signoff passes it.
+.PHONY: unit-tests check-power check-yield signoff-run
+
 test:
 	@$(timed) tclsh tests/all.tcl
 
-check: views
-	@TIMEFORMAT='make check, unit tests: %R s wall'; time tclsh tests/all.tcl
+unit-tests: views $$(EXTRACTED) $(CHAIN_EXTRACTED)
+	@$(timed) tclsh tests/all.tcl
+
+check-power: views
 	@$(MAKE) --no-print-directory power
+
+check-yield: views block
 	@$(MAKE) --no-print-directory yield
-	@TIMEFORMAT='make check, signoff run: %R s wall'; time signoff run signoff/uxtaper.toml
+
+signoff-run: views block unit-tests check-power check-yield $(CHAIN_EXTRACTED)
+	@$(timed) signoff run signoff/uxtaper.toml
+
+check: signoff-run compare bank-analog-ci
 
 # POWER REPORT
 # OpenSTA's timing and power reports on the bank from the committed views at
@@ -190,7 +197,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 extracted: $(EXTRACTED)
 
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
-	signoff extract signoff/uxtaper.toml $*
+	@$(timed) signoff extract signoff/uxtaper.toml $*
 
 liberty: extracted
 	@$(timed) tclsh char/char.tcl -workers $(WORKERS) $(CELLS)
@@ -220,7 +227,6 @@ $(KIT_EXTRACTED) &: study/kit.toml
 compare: $(EXTRACTED) $(KIT_EXTRACTED)
 	@$(timed) tclsh study/compare.tcl -workers $(COMPARE_WORKERS)
 
-check: compare
 
 # TAPER STUDY
 # The stage delay of uxt_inv_1, uxt_inv_4 and uxt_inv_16 against fanout at
@@ -243,8 +249,7 @@ YIELD_GDS += $(BLOCK)/uxt_bank.gds
 
 .PHONY: block bank-bench bank-view
 
-block: bank-bench
-	@$(timed) $(MAKE) --no-print-directory $(BLOCK)/uxt_bank.gds
+block: bank-bench $(BLOCK)/uxt_bank.gds
 
 bank-bench: $(BLOCK)/uxt_bank.v
 	@$(timed) tclsh block/bench.tcl $< $(BLOCK)/bench $(CELLS)
@@ -253,7 +258,6 @@ bank-view: $(BLOCK)/uxt_bank.v
 	@cp $< block/uxt_bank.v
 
 views: bank-view
-check: block
 
 $(BLOCK)/uxt_bank.v: block/bank.tcl structures/ring.tcl $(LEF)
 	tclsh block/bank.tcl $@ $(CELLS)
@@ -262,12 +266,12 @@ $(TLEF) &: block/techlef.tcl layout/rules.tcl layout/rulebook.tcl
 	tclsh block/techlef.tcl $(KIT_TLEF) $(TLEF)
 
 $(BLOCK)/uxt_bank.odb: block/flow.tcl $(BLOCK)/uxt_bank.v $(TLEF) $(LEF)
-	openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.txt 2>&1 || { tail -30 $(BLOCK)/flow.txt; exit 1; }
+	@$(timed) openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.txt 2>&1 || { tail -30 $(BLOCK)/flow.txt; exit 1; }
 	@grep "^block:" $(BLOCK)/flow.txt
 	@grep "^Total wire length =" $(BLOCK)/flow.txt | tail -1 | sed "s/^/block: /"
 
 $(BLOCK)/uxt_bank.gds: block/gds.tcl $(BLOCK)/uxt_bank.odb $(TLEF) $(GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) block/gds.tcl > $(BLOCK)/gds.txt 2>&1 \
+	@$(timed) magic -dnull -noconsole -rcfile $(MAGICRC) block/gds.tcl > $(BLOCK)/gds.txt 2>&1 \
 		|| { tail -30 $(BLOCK)/gds.txt; exit 1; }
 
 # BANK IN NGSPICE
@@ -286,7 +290,7 @@ $(BANK_ANALOG)/uxt_bank.schematic.spice: block/analog.tcl $(BLOCK)/uxt_bank.v $(
 	tclsh block/analog.tcl -schematic $(BLOCK)/uxt_bank.v $@
 
 $(BANK_ANALOG)/uxt_bank.spice: block/analog_bank.toml $(BANK_ANALOG)/uxt_bank.schematic.spice $(BLOCK)/uxt_bank.gds
-	signoff extract block/analog_bank.toml uxt_bank --to $(BANK_ANALOG) --out $(BANK_ANALOG)/signoff
+	@$(timed) signoff extract block/analog_bank.toml uxt_bank --to $(BANK_ANALOG) --out $(BANK_ANALOG)/signoff
 
 bank-analog: $(BANK_ANALOG)/uxt_bank.spice $(BLOCK)/uxt_bank.gds
 	@$(timed) tclsh block/analog.tcl
@@ -294,7 +298,6 @@ bank-analog: $(BANK_ANALOG)/uxt_bank.spice $(BLOCK)/uxt_bank.gds
 bank-analog-ci: $(BANK_ANALOG)/uxt_bank.spice $(BLOCK)/uxt_bank.gds
 	@$(timed) tclsh block/analog.tcl $(BANK_ANALOG_CI)
 
-check: bank-analog-ci
 
 clean:
 	rm -rf build

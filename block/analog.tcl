@@ -323,65 +323,29 @@ proc analog::deck {job} {
 
 # RUNNING
 # Runs go to a pool of workers, each one ngspice run at a time as a shell
-# child, so that `times` gives each run's CPU time.
+# child, so that `times` gives each run's CPU time. A run that fails keeps
+# its message, so that every other address is still measured.
 
-proc analog::command {} {
+proc analog::begin {job worker} {
     variable defines
-    set command ngspice
-    foreach define [concat $bench::defines $defines] {
-        append command " -D $define"
-    }
-    return "$command -b deck.sp > deck.log 2>&1; status=\$?; times > cpu.txt; exit \$status"
-}
-
-proc analog::start {worker} {
-    variable pending
-    variable running
-    if {![llength $pending]} {
-        return
-    }
-    set pending [lassign $pending job]
     set folder [dict get $job folder]
     file delete -force $folder
     file mkdir $folder
     bench::write [file join $folder deck.sp] [deck $job]
-    set channel [open |[list sh -c "cd [list $folder] && [command]" 2>@1] r]
-    fconfigure $channel -blocking 0
-    dict set running $worker [dict create channel $channel job $job]
-    fileevent $channel readable [list analog::collect $worker]
+    return [pool::ngspice $folder [concat $bench::defines $defines]]
 }
 
-proc analog::collect {worker} {
-    variable running
-    variable finished
-    variable done
-    set channel [dict get $running $worker channel]
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set job [dict get $running $worker job]
-    if {[catch {close $channel} message]} {
-        dict set job failure "ngspice failed: $message"
-    }
-    lappend finished $job
-    dict unset running $worker
-    start $worker
-    incr done
+proc analog::failed {job message} {
+    return [dict merge $job [dict create failure "ngspice failed: $message"]]
+}
+
+proc analog::label {job} {
+    return "address [dict get $job address]"
 }
 
 proc analog::simulate {jobs count} {
-    variable pending $jobs
-    variable running {}
-    variable finished {}
-    for {set worker 1} {$worker <= $count} {incr worker} {
-        start $worker
-    }
-    while {[dict size $running]} {
-        vwait analog::done
-    }
-    return $finished
+    pool::run $jobs analog::begin {apply {{job worker} {return $job}}} \
+        -workers $count -label analog::label -failed analog::failed
 }
 
 # MEASUREMENT
@@ -543,7 +507,7 @@ proc analog::outcome {job} {
     if {[dict exists $job failure]} {
         error "analog: [dict get $job failure]"
     }
-    set cpu [bench::cpu [file join $folder cpu.txt]]
+    set cpu [pool::shell_seconds [file join $folder cpu.txt]]
     set vectors [vectors $job]
     set wave [wave [file join $folder wave.txt] [list time {*}$vectors] [dict get $job end] [dict get $job step]]
     set times [dict get $wave time]
@@ -730,7 +694,7 @@ proc analog::main {arguments} {
     set total 0.0
     foreach address $chosen {
         set job [dict get $finished $address]
-        if {![catch {bench::cpu [file join [dict get $job folder] cpu.txt]} cpu]} {
+        if {![catch {pool::shell_seconds [file join [dict get $job folder] cpu.txt]} cpu]} {
             set total [expr {$total + $cpu}]
         }
         if {[catch {outcome $job} result]} {

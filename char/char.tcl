@@ -1,15 +1,11 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here method.tcl]
 source [file join $here liberty.tcl]
+source [file join $here pool.tcl]
 
 namespace eval char {
     variable root [file dirname $::here]
     variable limits [file join $root signoff uxtaper.limits.toml]
-    variable pending {}
-    variable running {}
-    variable failures {}
-    variable done 0
-    variable reaped 0
 }
 
 # JOBS
@@ -53,29 +49,19 @@ proc char::pdk {} {
 # most `workers` ngspice processes run at once, each on one thread.
 
 proc char::run {jobs workers} {
-    variable pending $jobs
-    variable running {}
-    variable failures {}
-    variable done 0
-    variable reaped [children_seconds]
-    for {set worker 1} {$worker <= $workers} {incr worker} {
-        start $worker
-    }
-    while {[dict size $running] > 0} {
-        vwait char::done
-    }
-    return $failures
+    pool::run $jobs char::begin char::finish -workers $workers -label char::label
 }
 
-proc char::start {worker} {
-    variable root
-    variable pending
-    variable running
-    if {[llength $pending] == 0} {
-        return
+proc char::label {job} {
+    set label "[dict get $job cell name] [dict get $job kind] [dict get $job corner name]"
+    if {[dict exists $job arc]} {
+        append label " [dict get $job arc input] to [dict get $job arc output]"
     }
-    set job [lindex $pending 0]
-    set pending [lrange $pending 1 end]
+    return $label
+}
+
+proc char::begin {job worker} {
+    variable root
     set folder [file join $root build char work $worker]
     file mkdir $folder [file dirname [dict get $job result]]
     dict set job run $folder
@@ -83,43 +69,20 @@ proc char::start {worker} {
     set handle [open $path w]
     puts $handle $job
     close $handle
-    file delete [dict get $job result]
+    file delete [dict get $job result] [file join $folder cpu.txt]
     set session [file join $::here session.tcl]
-    set channel [open |[list [info nameofexecutable] $session $path 2>@1] r]
-    fconfigure $channel -blocking 0
-    dict set running $worker [dict create channel $channel job $job output ""]
-    fileevent $channel readable [list char::collect $worker]
+    return [list sh -c "[list [info nameofexecutable]] [list $session] [list $path]; status=\$?;\
+        times > [list [file join $folder cpu.txt]]; exit \$status"]
 }
 
-proc char::collect {worker} {
-    variable running
-    variable failures
-    variable done
-    variable reaped
-    set channel [dict get $running $worker channel]
-    set output [dict get $running $worker output][read $channel]
-    dict set running $worker output $output
-    if {![eof $channel]} {
-        return
+proc char::finish {job worker} {
+    variable root
+    if {![file exists [dict get $job result]]} {
+        error "the session wrote no result [dict get $job result]"
     }
-    fconfigure $channel -blocking 1
-    set job [dict get $running $worker job]
-    set label "[dict get $job cell name] [dict get $job kind] [dict get $job corner name]"
-    if {[dict exists $job arc]} {
-        append label " [dict get $job arc input] to [dict get $job arc output]"
-    }
-    set failed [catch {close $channel}]
-    set seconds [children_seconds]
-    set used [expr {$seconds - $reaped}]
-    set reaped $seconds
-    if {$failed || ![file exists [dict get $job result]]} {
-        lappend failures "$label: [string trim [dict get $running $worker output]]"
-    } else {
-        puts [format "char: %s done in %.1f CPU-s" $label $used]
-    }
-    dict unset running $worker
-    start $worker
-    incr done
+    set used [pool::shell_seconds [file join $root build char work $worker cpu.txt]]
+    puts [format "char: %s done in %.1f CPU-s" [label $job] $used]
+    return $used
 }
 
 # TABLES
@@ -428,19 +391,6 @@ proc char::lock {} {
     return $path
 }
 
-# CPU TIME
-# The CPU time of the sessions that this process has waited for, from
-# /proc, in seconds.
-
-proc char::children_seconds {} {
-    set handle [open /proc/self/stat]
-    set text [read $handle]
-    close $handle
-    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
-    set ticks [exec getconf CLK_TCK]
-    return [expr {([lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
-}
-
 # MAIN
 
 # A digest of what a session's numbers depend on: the netlist, the method
@@ -546,15 +496,15 @@ proc char::main {arguments} {
     # sessions
     set lock [lock]
     set started [clock milliseconds]
-    set before [children_seconds]
+    set before [pool::cpu_seconds children]
     if {[llength $jobs] > 0} {
         puts "char: [llength $jobs] sessions on $workers workers"
-        set failures [run $jobs $workers]
-        if {[llength $failures] > 0} {
-            error "char: [llength $failures] sessions failed:\n[join $failures \n]"
+        if {[catch {run $jobs $workers} message]} {
+            file delete $lock
+            error "char: $message"
         }
     }
-    set seconds [expr {[children_seconds] - $before}]
+    set seconds [expr {[pool::cpu_seconds children] - $before}]
 
     # fragments
     foreach name $only {

@@ -84,6 +84,7 @@ namespace eval bench {
 }
 
 source [file join $bench::root char measure.tcl]
+source [file join $bench::root char pool.tcl]
 source [file join $bench::root structures ring.tcl]
 
 # SETTINGS
@@ -204,22 +205,19 @@ proc bench::write {path text} {
     close $handle
 }
 
-proc bench::ngspice {folder} {
+proc bench::command {folder worker} {
     variable defines
-    set command ngspice
-    foreach define $defines {
-        append command " -D $define"
-    }
-    set here [pwd]
-    cd $folder
-    file delete wave.txt cpu.txt
-    set failed [catch {exec sh -c "$command -b deck.sp > deck.log 2>&1; status=\$?; times > cpu.txt; exit \$status"} message]
-    cd $here
+    return [pool::ngspice $folder $defines]
+}
+
+proc bench::ngspice {folder} {
+    file delete [file join $folder wave.txt] [file join $folder cpu.txt]
+    set failed [catch {pool::run [list $folder] bench::command list} message]
     check_log [file join $folder deck.log]
     if {$failed} {
         error "bench: ngspice failed in $folder: $message"
     }
-    return [cpu [file join $folder cpu.txt]]
+    return [pool::shell_seconds [file join $folder cpu.txt]]
 }
 
 proc bench::check_log {path} {
@@ -237,22 +235,6 @@ proc bench::check_log {path} {
             }
         }
     }
-}
-
-# The second line of times is the user and system time of the children.
-proc bench::cpu {path} {
-    if {![file readable $path]} {
-        error "bench: no CPU time $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    set pattern {^([0-9]+)m([0-9]+\.?[0-9]*)s ([0-9]+)m([0-9]+\.?[0-9]*)s$}
-    if {[llength $lines] != 2 || ![regexp $pattern [string trim [lindex $lines 1]] -> user_m user_s system_m system_s]} {
-        error "bench: cannot read the CPU time in $path"
-    }
-    lassign [scan "$user_m $user_s $system_m $system_s" "%d %f %d %f"] user_m user_s system_m system_s
-    return [expr {60 * $user_m + $user_s + 60 * $system_m + $system_s}]
 }
 
 # The waveform must reach the end of the run, because a transient that

@@ -835,19 +835,10 @@ proc compare::session_result {job folder} {
 # the worker takes the next one.
 
 proc compare::run {jobs workers} {
-    variable pending $jobs
-    variable running {}
-    variable failures {}
-    variable results {}
-    variable finished 0
-    for {set worker 1} {$worker <= $workers} {incr worker} {
-        start $worker
-    }
-    while {[dict size $running] > 0} {
-        vwait compare::finished
-    }
-    if {[llength $failures] > 0} {
-        error "compare: [llength $failures] sessions failed:\n[join $failures \n]"
+    set results {}
+    set outcomes [pool::run $jobs compare::begin compare::finish -workers $workers -label compare::session_label]
+    foreach job $jobs outcome $outcomes {
+        dict set results [dict get $job corner name] [dict get $job pair] [dict get $job side] $outcome
     }
     return $results
 }
@@ -857,61 +848,23 @@ proc compare::folder {worker} {
     return [file join $root build study compare work $worker]
 }
 
-proc compare::start {worker} {
-    variable pending
-    variable running
-    if {[llength $pending] == 0} {
-        return
-    }
-    set job [lindex $pending 0]
-    set pending [lrange $pending 1 end]
+proc compare::begin {job worker} {
     set folder [folder $worker]
     file delete -force $folder
     file mkdir $folder
     session::write [file join $folder deck.sp] [deck $job]
-    set defines {}
-    foreach define $bench::defines {
-        append defines " -D $define"
-    }
-    set command [list sh -c "cd '$folder' && ngspice$defines -b deck.sp > deck.log 2>&1;\
-        status=\$?; times > cpu.txt; exit \$status"]
-    set channel [open |$command r]
-    fconfigure $channel -blocking 0
-    dict set running $worker [dict create channel $channel job $job]
-    fileevent $channel readable [list compare::collect $worker]
+    return [pool::ngspice $folder $bench::defines]
 }
 
 proc compare::session_label {job} {
     return "[dict get $job cell name] at [dict get $job corner name]"
 }
 
-proc compare::collect {worker} {
-    variable running
-    variable failures
-    variable results
-    variable finished
-    set channel [dict get $running $worker channel]
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set job [dict get $running $worker job]
-    set failed [catch {close $channel} message]
-    if {$failed} {
-        lappend failures "[session_label $job]: ngspice failed: $message"
-    } elseif {[catch {
-        set used [bench::cpu [file join [folder $worker] cpu.txt]]
-        session_result $job [folder $worker]
-    } result]} {
-        lappend failures "[session_label $job]: $result"
-    } else {
-        dict set results [dict get $job corner name] [dict get $job pair] [dict get $job side] $result
-        puts [format "compare: %s done in %.1f CPU-s" [session_label $job] $used]
-    }
-    dict unset running $worker
-    start $worker
-    incr finished
+proc compare::finish {job worker} {
+    set used [pool::shell_seconds [file join [folder $worker] cpu.txt]]
+    set result [session_result $job [folder $worker]]
+    puts [format "compare: %s done in %.1f CPU-s" [session_label $job] $used]
+    return $result
 }
 
 # TABLES
@@ -1081,15 +1034,6 @@ proc compare::report {figures corner pairs} {
 
 # RUN
 
-proc compare::own_seconds {} {
-    set handle [open /proc/self/stat]
-    set text [read $handle]
-    close $handle
-    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
-    set ticks [exec getconf CLK_TCK]
-    return [expr {([lindex $fields 11] + [lindex $fields 12]) / double($ticks)}]
-}
-
 # What a run ran on: the commit, whether the tree had changes, ngspice's
 # version and a digest of the netlists.
 proc compare::provenance {netlists} {
@@ -1147,8 +1091,8 @@ proc compare::main {arguments} {
         }
     }
     set started [clock milliseconds]
-    set own_before [own_seconds]
-    set children_before [char::children_seconds]
+    set own_before [pool::cpu_seconds own]
+    set children_before [pool::cpu_seconds children]
 
     # netlists, areas and pin resistances
     set static {}
@@ -1201,8 +1145,10 @@ proc compare::main {arguments} {
 
     # sessions
     puts "compare: [llength $jobs] sessions on $workers workers"
-    set results [run $jobs $workers]
-    set children [expr {[char::children_seconds] - $children_before}]
+    if {[catch {run $jobs $workers} results]} {
+        error "compare: $results"
+    }
+    set children [expr {[pool::cpu_seconds children] - $children_before}]
 
     # figures
     set text "Run: `$command` on [provenance [lsort -unique $netlists]],\
@@ -1251,7 +1197,7 @@ proc compare::main {arguments} {
                 [dict get $kit net] [dict get $kit gates] [dict get $kit mean]]
         }
     }
-    set own [expr {[own_seconds] - $own_before}]
+    set own [expr {[pool::cpu_seconds own] - $own_before}]
     set wall [expr {([clock milliseconds] - $started) / 1000.0}]
     puts [format "compare: study took %.1f CPU-s (%.2f CPU-min): ngspice %.1f CPU-s, Tcl %.1f CPU-s, in %.1f s wall, %d sessions on %d workers" \
         [expr {$children + $own}] [expr {($children + $own) / 60.0}] $children $own $wall [llength $jobs] $workers]

@@ -47,10 +47,6 @@ namespace eval taper {
     variable workers 2
     variable folder [file join build study taper]
     variable figure [file join doc taper.svg]
-    variable pending {}
-    variable running {}
-    variable failures {}
-    variable done 0
 }
 
 # NUMBERS
@@ -411,62 +407,26 @@ proc taper::least {points} {
 # RUNNING
 # Sessions run as shell children so that `times` gives each one's CPU time.
 
-proc taper::start {worker} {
-    variable pending
-    variable running
-    if {[llength $pending] == 0} {
-        return
-    }
-    set job [lindex $pending 0]
-    set pending [lrange $pending 1 end]
+proc taper::begin {job worker} {
     set folder [dict get $job folder]
     file delete -force $folder
     file mkdir $folder
     bench::write [file join $folder deck.sp] [deck $job]
-    set command "cd [list $folder] && ngspice"
-    foreach define $bench::defines {
-        append command " -D $define"
-    }
-    append command " -b deck.sp > deck.log 2>&1; status=\$?; times > cpu.txt; exit \$status"
-    set channel [open |[list sh -c $command 2>@1] r]
-    fconfigure $channel -blocking 0
-    dict set running $worker [dict create channel $channel job $job]
-    fileevent $channel readable [list taper::collect $worker]
+    return [pool::ngspice $folder $bench::defines]
 }
 
-proc taper::collect {worker} {
-    variable running
-    variable failures
-    variable done
-    set channel [dict get $running $worker channel]
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set job [dict get $running $worker job]
-    set failed [catch {close $channel} message]
-    if {$failed} {
-        lappend failures "[dict get $job cell] at [dict get $job corner]: ngspice failed: $message"
-    }
-    dict unset running $worker
-    start $worker
-    incr done
+proc taper::finish {job worker} {
+    return [dict get $job folder]
+}
+
+proc taper::label {job} {
+    return "[dict get $job cell] at [dict get $job corner]"
 }
 
 proc taper::simulate {jobs} {
     variable workers
-    variable pending $jobs
-    variable running {}
-    variable failures {}
-    for {set worker 1} {$worker <= $workers} {incr worker} {
-        start $worker
-    }
-    while {[dict size $running] > 0} {
-        vwait taper::done
-    }
-    if {[llength $failures] > 0} {
-        error "taper: [join $failures \n]"
+    if {[catch {pool::run $jobs taper::begin taper::finish -workers $workers -label taper::label} message]} {
+        error "taper: $message"
     }
 }
 
@@ -476,7 +436,7 @@ proc taper::analyse {job} {
     variable measured
     set folder [dict get $job folder]
     bench::check_log [file join $folder deck.log]
-    set cpu [bench::cpu [file join $folder cpu.txt]]
+    set cpu [pool::shell_seconds [file join $folder cpu.txt]]
     set points {}
     set pairs {}
     set worst 0.0
@@ -649,17 +609,6 @@ proc taper::print_figures {results} {
     }
 }
 
-# The CPU time of this process and of the children it has waited for,
-# ngspice and its shells, in seconds.
-proc taper::process_seconds {} {
-    set handle [open /proc/self/stat]
-    set text [read $handle]
-    close $handle
-    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
-    set ticks [exec getconf CLK_TCK]
-    return [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
-}
-
 # The bench that signoff runs at each corner. signoff gives the netlist of
 # uxt_inv_1 only, so the other two come from signoff extract's output.
 proc taper::bench {} {
@@ -680,7 +629,7 @@ proc taper::bench {} {
     simulate $jobs
     set results [lmap job $jobs {analyse $job}]
     print_figures $results
-    puts [format "cpu_s = %.1f" [process_seconds]]
+    puts [format "cpu_s = %.1f" [pool::cpu_seconds all]]
 }
 
 proc taper::study_jobs {} {
@@ -727,7 +676,7 @@ proc taper::main {arguments} {
             }
             report [lmap job $jobs {analyse $job}]
             set wall [expr {([clock milliseconds] - $started) / 1000.0}]
-            set cpu [process_seconds]
+            set cpu [pool::cpu_seconds all]
             puts [format "taper: %d sessions, %.1f CPU-s (%.2f CPU-min) in %.1f s wall" \
                 [llength $jobs] $cpu [expr {$cpu / 60.0}] $wall]
         }

@@ -267,15 +267,15 @@ test log-missing {a missing log fails} -body {
 } -returnCodes error -match glob -result {*no ngspice log*}
 
 test cpu-read {the CPU time of the child is its user and system time} -body {
-    near [bench::cpu [file join $cases bench_cpu.txt]] 79.94
+    near [pool::shell_seconds [file join $cases bench_cpu.txt]] 79.94
 } -result 1
 
 test cpu-garbled {a garbled CPU time fails} -body {
-    bench::cpu [file join $cases bench_cpu_garbled.txt]
+    pool::shell_seconds [file join $cases bench_cpu_garbled.txt]
 } -returnCodes error -match glob -result {*cannot read the CPU time*}
 
 test cpu-missing {a missing CPU time fails} -body {
-    bench::cpu [file join $cases bench_no_such_cpu.txt]
+    pool::shell_seconds [file join $cases bench_no_such_cpu.txt]
 } -returnCodes error -match glob -result {*no CPU time*}
 
 # HALVING

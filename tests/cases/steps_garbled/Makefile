@@ -1,0 +1,3 @@
+all: build/b.out
+build/b.out: ; cp $< $@
+ifeq (

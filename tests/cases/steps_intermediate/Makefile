@@ -1,0 +1,7 @@
+all: build/b.out
+
+build/%.out: build/%.mid
+	cp $< $@
+
+build/%.mid: %.src
+	mkdir -p build && cp $< $@
