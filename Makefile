@@ -265,12 +265,14 @@ $(BLOCK)/uxt_bank.v: block/bank.tcl structures/ring.tcl $(LEF)
 $(TLEF) &: block/techlef.tcl layout/rules.tcl layout/rulebook.tcl
 	tclsh block/techlef.tcl $(KIT_TLEF) $(TLEF)
 
-$(BLOCK)/uxt_bank.odb: block/flow.tcl $(BLOCK)/uxt_bank.v $(TLEF) $(LEF)
+# The flow and the GDS script read every LEF and layout of build/, the
+# structures' too, so under make -j they wait for all of them.
+$(BLOCK)/uxt_bank.odb: block/flow.tcl $(BLOCK)/uxt_bank.v $(TLEF) $(LEF) $(STRUCTURE_LEF)
 	@$(timed) openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.txt 2>&1 || { tail -30 $(BLOCK)/flow.txt; exit 1; }
 	@grep "^block:" $(BLOCK)/flow.txt
 	@grep "^Total wire length =" $(BLOCK)/flow.txt | tail -1 | sed "s/^/block: /"
 
-$(BLOCK)/uxt_bank.gds: block/gds.tcl $(BLOCK)/uxt_bank.odb $(TLEF) $(GDS)
+$(BLOCK)/uxt_bank.gds: block/gds.tcl $(BLOCK)/uxt_bank.odb $(TLEF) $(GDS) $(STRUCTURE_GDS)
 	@$(timed) magic -dnull -noconsole -rcfile $(MAGICRC) block/gds.tcl > $(BLOCK)/gds.txt 2>&1 \
 		|| { tail -30 $(BLOCK)/gds.txt; exit 1; }
 

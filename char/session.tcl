@@ -1,6 +1,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here method.tcl]
 source [file join $here measure.tcl]
+source [file join $here pool.tcl]
 
 namespace eval session {}
 
@@ -384,12 +385,12 @@ proc session::write {path text} {
     close $handle
 }
 
+proc session::command {folder worker} {
+    return [pool::ngspice $folder {}]
+}
+
 proc session::ngspice {folder} {
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b deck.sp > deck.log 2>@1} message]
-    cd $here
-    if {$failed} {
+    if {[catch {pool::run [list $folder] session::command list} message]} {
         error "session: ngspice failed in $folder: $message"
     }
 }
