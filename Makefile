@@ -294,10 +294,11 @@ $(BANK_ANALOG)/uxt_bank.schematic.spice: block/analog.tcl $(BLOCK)/uxt_bank.v $(
 $(BANK_ANALOG)/uxt_bank.spice: block/analog_bank.toml $(BANK_ANALOG)/uxt_bank.schematic.spice $(BLOCK)/uxt_bank.gds
 	@$(timed) signoff extract block/analog_bank.toml uxt_bank --to $(BANK_ANALOG) --out $(BANK_ANALOG)/signoff
 
-bank-analog: $(BANK_ANALOG)/uxt_bank.spice $(BLOCK)/uxt_bank.gds
+# The walk on the bank's wiring reads the built typical Liberty.
+bank-analog: $(BANK_ANALOG)/uxt_bank.spice $(BLOCK)/uxt_bank.gds liberty
 	@$(timed) tclsh block/analog.tcl
 
-bank-analog-ci: $(BANK_ANALOG)/uxt_bank.spice $(BLOCK)/uxt_bank.gds
+bank-analog-ci: $(BANK_ANALOG)/uxt_bank.spice $(BLOCK)/uxt_bank.gds liberty
 	@$(timed) tclsh block/analog.tcl $(BANK_ANALOG_CI)
 
 

@@ -10,7 +10,7 @@ are drawn 0.02 um wider than the kit's minimum.
 ## Building and checking
 
     make          # netlists, layouts, GDS, LEF, Liberty and Verilog under build/, then the committed views
-    make check    # the views, the routed block and the comparison with the kit, the unit tests, the power report, the yield check, then signoff run whole
+    make -j2 check  # the views, the routed block, the comparison with the kit, the bank in ngspice, the unit tests, the power report, the yield check and signoff run whole
     make yield    # the relaxed-rule deck on every built GDS, as a table of cell, rule and markers
     make char     # characterise every drawn cell at both corners again (CELL=... CORNER=... for one)
     make sizing   # the ngspice runs on schematic netlists behind doc/cells.md
@@ -20,8 +20,13 @@ are drawn 0.02 um wider than the kit's minimum.
     make taper    # stage delay against fanout and the optimum taper; doc/taper.md
     make compare  # our cells beside the kit's of the same function and drive on one bench; tables in build/study/compare/
 
-`make check` is the test command; `.ci/run` installs what is missing and calls it.
-Each make target prints its wall time.
+`make -j$(nproc) check` is the test command; `.ci/run` installs what is missing
+and calls it. make runs as many steps at once as -j allows and hands its free
+job slots to the ngspice runners inside the steps, so the characteriser, the
+comparison, the taper study and the bank's runs share the cores with the other
+steps. Each step prints its wall and CPU time and when it started, and `.ci/run`
+ends with a table of the steps and of any stretch in which a core idled for
+more than a minute (doc/budget.md).
 
 ## Using the library
 
