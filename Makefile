@@ -125,10 +125,12 @@ sizing: netlists
 # CHECKS
 # make check runs as many steps at once as make -j allows. The unit tests,
 # the power report and the yield check wait for what they read, and the
-# signoff run for them, while the comparison with the kit and the bank's
-# analog run go on beside it. The chain bench reads the rejected chain's
-# extraction beside the built one's, which signoff passes it.
-.PHONY: unit-tests check-power check-yield signoff-run
+# signoff run for them. The comparison with the kit and the bank's analog
+# run wait for the Liberty, so that they do not hold back the views that
+# the signoff run needs, and then go on beside it. The chain bench reads
+# the rejected chain's extraction beside the built one's, which signoff
+# passes it.
+.PHONY: unit-tests check-power check-yield check-compare signoff-run
 
 test:
 	@$(timed) tclsh tests/all.tcl
@@ -145,7 +147,10 @@ check-yield: views block
 signoff-run: views block unit-tests check-power check-yield $(CHAIN_EXTRACTED)
 	@$(timed) signoff run signoff/uxtaper.toml
 
-check: signoff-run compare bank-analog-ci
+check-compare: views
+	@$(MAKE) --no-print-directory compare
+
+check: signoff-run check-compare bank-analog-ci
 
 # POWER REPORT
 # OpenSTA's timing and power reports on the bank from the committed views at

@@ -33,7 +33,12 @@ namespace eval taper {
     # `spacing` stages after the first, while the first is still in the
     # chain, and taper::point checks that each node had settled before the
     # second edge came near it.
-    variable max_step_ps 2
+    # Halving fixed max_step_ps at 4 ps. From 4 to 2 ps no t(S) of any cell
+    # at either corner moved by 0.1 %, half the agreement limit, and from 8
+    # to 4 ps some did. Note that the allowance must not be cut to what the
+    # settle check needs: at 28 ps uxt_inv_16 at tt failed the neighbour
+    # agreement at S = 1, though every stage output had settled.
+    variable max_step_ps 4
     variable allowance_ps {tt_025C_1v80 34 ss_100C_1v60 50}
     variable spacing 4
     variable settle_share 0.01
