@@ -23,30 +23,36 @@ it agrees within 0.001 %.
 The first stage sees the characteriser's shaped edge, and the fifth stage is
 measured, so that its input edge is its own kind. The fourth and the sixth stage
 are timed as well. The study stops if either differs from the fifth by more than
-0.2 % at any point. The worst difference is 0.132 %, uxt_inv_16 at tt. Delays
+0.2 % at any point. The worst difference is 0.114 %, uxt_inv_16 at tt. Delays
 are read at half of vdd, for the rising and the falling output, and t(S) is their
 mean. S runs from 1 to 8 in quarter steps, 29 points, in one ngspice session per
-cell and corner with the maximum time step fixed at 2 ps.
+cell and corner with the maximum time step fixed at 4 ps.
 
 We fit t = tau0 (S + gamma) by least squares over the 29 points and take S_o
 from the fitted gamma. The fit error is the greatest distance of a point from the
 line, in % of the point. Because t / ln S is flat near its least, we also give
 the least measured point and the range of S whose measured t / ln S lies within
-1 % of it. Halving the maximum step to 1 ps on uxt_inv_1 at tt moved S_o from
-3.5118 to 3.5117 and left the least point and the range as they were.
+1 % of it. The step was fixed by halving from 32 ps. From 8 to 4 ps the t(S)
+of every cell at tt moved by more than 0.1 %, half the agreement limit, and from
+4 to 2 ps no point of any cell at either corner moved by 0.1 % (at most 0.089 %,
+uxt_inv_4 at tt). Against 1 ps runs of uxt_inv_1 and uxt_inv_4 at tt, 4 ps lies
+within 0.097 % at every point. The step of 4 ps in place of the earlier 2 ps
+moved S_o by at most 0.0006 and the fit error by at most 0.054 points, and left
+every least point and range as it was.
 
 ## Results
 
-Every row comes from `make taper`, run in the folder that the row names.
+Every row comes from `make taper` at commit d87f849 with the study's step of
+4 ps, run in the folder that the row names.
 
 | cell | corner | tau0 (ps) | gamma | S_o from the model | least measured | within 1 % | fit error (%) | run |
 |---|---|---|---|---|---|---|---|---|
-| uxt_inv_1 | tt_025C_1v80 | 21.93 | 0.900 | 3.51 | 3.5 | 3.25 to 4 | 0.06 | build/study/taper/uxt_inv_1/tt_025C_1v80 |
-| uxt_inv_1 | ss_100C_1v60 | 31.99 | 0.960 | 3.56 | 3.5 | 3.25 to 4 | 0.06 | build/study/taper/uxt_inv_1/ss_100C_1v60 |
-| uxt_inv_4 | tt_025C_1v80 | 21.48 | 0.806 | 3.44 | 3.5 | 3 to 4 | 0.16 | build/study/taper/uxt_inv_4/tt_025C_1v80 |
-| uxt_inv_4 | ss_100C_1v60 | 31.05 | 0.839 | 3.46 | 3.5 | 3 to 4 | 0.13 | build/study/taper/uxt_inv_4/ss_100C_1v60 |
-| uxt_inv_16 | tt_025C_1v80 | 22.90 | 0.748 | 3.39 | 3.5 | 3 to 3.75 | 0.12 | build/study/taper/uxt_inv_16/tt_025C_1v80 |
-| uxt_inv_16 | ss_100C_1v60 | 33.22 | 0.792 | 3.43 | 3.5 | 3 to 4 | 0.80 | build/study/taper/uxt_inv_16/ss_100C_1v60 |
+| uxt_inv_1 | tt_025C_1v80 | 21.93 | 0.900 | 3.51 | 3.5 | 3.25 to 4 | 0.08 | build/study/taper/uxt_inv_1/tt_025C_1v80 |
+| uxt_inv_1 | ss_100C_1v60 | 31.99 | 0.961 | 3.56 | 3.5 | 3.25 to 4 | 0.06 | build/study/taper/uxt_inv_1/ss_100C_1v60 |
+| uxt_inv_4 | tt_025C_1v80 | 21.48 | 0.807 | 3.44 | 3.5 | 3 to 4 | 0.10 | build/study/taper/uxt_inv_4/tt_025C_1v80 |
+| uxt_inv_4 | ss_100C_1v60 | 31.05 | 0.839 | 3.46 | 3.5 | 3 to 4 | 0.12 | build/study/taper/uxt_inv_4/ss_100C_1v60 |
+| uxt_inv_16 | tt_025C_1v80 | 22.90 | 0.748 | 3.39 | 3.5 | 3 to 3.75 | 0.11 | build/study/taper/uxt_inv_16/tt_025C_1v80 |
+| uxt_inv_16 | ss_100C_1v60 | 33.22 | 0.792 | 3.43 | 3.5 | 3 to 4 | 0.77 | build/study/taper/uxt_inv_16/ss_100C_1v60 |
 
 The line fits each cell within 0.8 %, well inside the 5 % of the locked
 taper_*_fit rows. The rows of uxt_inv_16 come from the cell with its input
@@ -104,10 +110,12 @@ estimates and are not read from the netlist.
 ## Running
 
 `make taper` runs the six sessions two at a time, writes doc/taper.svg and the
-table above to build/study/taper/table.md, and prints its CPU time: 9.5 CPU-min
-in 327 s wall in the run of the table, beside the comparison study on the same
-machine, 7.9 CPU-min of them for uxt_inv_16. An earlier run alone counted 5.4
-CPU-min. `tclsh study/taper.tcl -report`
+table above to build/study/taper/table.md, and prints its CPU time: 7.9 CPU-min
+in 280 s wall in the run of the table, on a machine that other runs loaded, 6.6
+CPU-min of them for uxt_inv_16. At the step of 2 ps the sessions took 35563
+time points at tt and 49135 at ss, and at 4 ps 19275 and 26061, and the bench's
+CPU time fell by 39 to 46 % in four runs side by side (doc/budget.md).
+`tclsh study/taper.tcl -report`
 reads the runs again and writes the table and the figure without simulating. The
 figure then comes out byte for byte the same.
 
