@@ -275,9 +275,9 @@ test deck-no-m {no instance carries m} -body {
     regexp -nocase {\sm\s*=} [chain_deck]
 } -result 0
 
-test deck-step {every run is capped at 2 ps} -body {
+test deck-step {every run is capped at 4 ps} -body {
     set deck [chain_deck]
-    list [regexp -all -line {^tran 2e-12 \S+ 0 2e-12$} $deck] [regexp -all -line {^tran } $deck]
+    list [regexp -all -line {^tran 4e-12 \S+ 0 4e-12$} $deck] [regexp -all -line {^tran } $deck]
 } -result {29 29}
 
 test connect-other-port {a cell with a port that no inverter has fails} -body {
