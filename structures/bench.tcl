@@ -51,17 +51,27 @@ namespace eval bench {
     # the high time are averaged over averaged_periods of OUT, from its
     # first rise after the first full-swing edge. That first period matched
     # the later ones within 0.005 % on the three rings at both corners, so
-    # none is skipped. A node that lies between the rails in the last
+    # none is skipped. The third rise of OUT, which ends the timed periods,
+    # came at most 2.52 periods of the table after EN rose, on the
+    # uxt_buf_8 ring at tt. A node that lies between the rails in the last
     # quiet_periods of the run has not stopped, because a running node
-    # crosses them twice a period. The run after EN falls leaves room for a
-    # stop of 2 periods, the limit, and the quiet period after it.
+    # crosses them twice a period. block/analog.tcl holds the bank's EN low
+    # for the same hold_ns.
     variable hold_ns 0.5
     variable ramp_ps 20
-    variable running_periods 3.5
-    variable stopping_periods 3.2
+    variable running_periods 2.6
+    variable stopping_periods 1.5
     variable skipped_periods 0
     variable averaged_periods 2
     variable quiet_periods 1
+
+    # Every ring stops within 0.3 periods of EN falling, so stopping_periods
+    # holds its stop and the quiet period after it. A ring that is still
+    # running at the end is run again with longest_stopping_periods after
+    # EN falls, room for a stop of 2 periods, the limit, and the quiet
+    # period. The table's period is over the measured one, so 3 of its
+    # periods are enough.
+    variable longest_stopping_periods 3.0
 
     # A node within this share of vdd from a rail is at that rail.
     variable rail_share 0.1
@@ -108,7 +118,8 @@ proc bench::number {text what} {
 }
 
 # The settings that signoff gives a command bench. Paths are made absolute
-# because ngspice runs in the run folder.
+# because ngspice runs in the run folder. signoff sets SIGNOFF_SEED only
+# for a mismatch sample.
 proc bench::environment {} {
     global env
     set settings {}
@@ -130,6 +141,7 @@ proc bench::environment {} {
         dict set settings $key $path
     }
     dict set settings folder [file normalize [dict get $settings folder]]
+    dict set settings sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
     return $settings
 }
 
@@ -141,17 +153,19 @@ proc bench::entry {ring corner} {
     return [dict get $rings $ring $corner]
 }
 
-# Times in seconds of the EN edges and the end of the run.
-proc bench::plan {period_ns step_ps} {
+# Times in seconds of the EN edges and the end of the run, stopping
+# periods after EN falls. A mismatch sample is planned with no stopping
+# periods and ends where EN would fall, because the spread row reads only
+# the period.
+proc bench::plan {period_ns step_ps stopping} {
     variable hold_ns
     variable ramp_ps
     variable running_periods
-    variable stopping_periods
     set period [expr {$period_ns * 1e-9}]
     set rise [expr {$hold_ns * 1e-9}]
     set fall [expr {$rise + $running_periods * $period}]
     return [dict create ramp [expr {$ramp_ps * 1e-12}] rise $rise fall $fall \
-        end [expr {$fall + $stopping_periods * $period}] step [expr {$step_ps * 1e-12}]]
+        end [expr {$fall + $stopping * $period}] step [expr {$step_ps * 1e-12}]]
 }
 
 # DECK
@@ -362,8 +376,9 @@ proc bench::last_between_rails {times values vdd from to} {
 # periods. The swing is taken halfway through each high and each low
 # time, because OUT overshoots both rails by about 5 % of vdd at its
 # edges. nodes is a dict of ring node to its waveform, idle a dict of
-# ring node to its level with EN low.
-proc bench::analyse {times en out nodes idle vdd} {
+# ring node to its level with EN low. A run that ends with EN high has
+# no stop, and stopping is then 0.
+proc bench::analyse {times en out nodes idle vdd {stopping 1}} {
     variable rail_share
     variable skipped_periods
     variable averaged_periods
@@ -376,9 +391,13 @@ proc bench::analyse {times en out nodes idle vdd} {
     if {$en_rise eq ""} {
         error "bench: EN never rises"
     }
-    set en_fall [next_crossing $times $en $half fall $en_rise]
-    if {$en_fall eq ""} {
-        error "bench: EN never falls"
+    if {$stopping} {
+        set en_fall [next_crossing $times $en $half fall $en_rise]
+        if {$en_fall eq ""} {
+            error "bench: EN never falls"
+        }
+    } else {
+        set en_fall $end
     }
     dict for {node values} $nodes {
         if {![dict exists $idle $node]} {
@@ -432,6 +451,11 @@ proc bench::analyse {times en out nodes idle vdd} {
         set low_level [expr {$low_level + [measure::value_at $times $out [expr {($fall + $next) / 2.0}]]}]
     }
     set swing [expr {($high_level - $low_level) / $averaged_periods / $vdd * 100.0}]
+    set figures [dict create period $period high $high swing_pct $swing \
+        start_periods [expr {($first - $en_rise) / $period}]]
+    if {!$stopping} {
+        return $figures
+    }
 
     # stop
     set stopped $en_fall
@@ -444,14 +468,11 @@ proc bench::analyse {times en out nodes idle vdd} {
         }
     }
     if {$stopped > $end - $quiet_periods * $period} {
-        error "bench: $latest is still between the rails [format %.3g [expr {($end - $stopped) * 1e9}]] ns before the end of the run, so the ring has not stopped"
+        throw {BENCH RUNNING} "bench: $latest is still between the rails [format %.3g [expr {($end - $stopped) * 1e9}]] ns before the end of the run, so the ring has not stopped"
     }
 
-    return [dict create period $period high $high \
-        swing_pct $swing \
-        start_periods [expr {($first - $en_rise) / $period}] \
-        stop_periods [expr {($stopped - $en_fall) / $period}] \
-        last_node $latest]
+    return [dict merge $figures [dict create \
+        stop_periods [expr {($stopped - $en_fall) / $period}] last_node $latest]]
 }
 
 proc bench::error_pct {predicted measured} {
@@ -459,23 +480,42 @@ proc bench::error_pct {predicted measured} {
 }
 
 # ONE RUN
+# A ring that is still running at the end of the first run is run again
+# with the longest stopping window in the same folder, and the CPU time
+# of both runs is counted.
 
 proc bench::simulate {ring settings step_ps period_ns folder} {
+    variable stopping_periods
+    variable longest_stopping_periods
     set description [ring::describe [cell $ring]]
-    set plan [plan $period_ns $step_ps]
-    file mkdir $folder
-    write [file join $folder deck.sp] [deck $description $settings $plan]
-    set cpu [ngspice $folder]
-    set wave [wave [file join $folder wave.txt] $description [dict get $plan end] [dict get $plan step]]
-    set nodes {}
-    set idle {}
-    foreach node [nodes $description] level [dict get $description idle] {
-        dict set nodes $node [dict get $wave v(xring.$node)]
-        dict set idle $node $level
+    set windows [list $stopping_periods $longest_stopping_periods]
+    if {[dict get $settings sample]} {
+        set windows 0
     }
-    set figures [analyse [dict get $wave time] [dict get $wave v(en)] [dict get $wave v(out)] \
-        $nodes $idle [dict get $settings vdd]]
-    return [dict merge $figures [dict create cpu_s $cpu step_ps $step_ps]]
+    set cpu 0.0
+    foreach stopping $windows {
+        set plan [plan $period_ns $step_ps $stopping]
+        file mkdir $folder
+        write [file join $folder deck.sp] [deck $description $settings $plan]
+        set cpu [expr {$cpu + [ngspice $folder]}]
+        set wave [wave [file join $folder wave.txt] $description [dict get $plan end] [dict get $plan step]]
+        set nodes {}
+        set idle {}
+        foreach node [nodes $description] level [dict get $description idle] {
+            dict set nodes $node [dict get $wave v(xring.$node)]
+            dict set idle $node $level
+        }
+        try {
+            set figures [analyse [dict get $wave time] [dict get $wave v(en)] [dict get $wave v(out)] \
+                $nodes $idle [dict get $settings vdd] [expr {$stopping > 0}]]
+        } trap {BENCH RUNNING} {message options} {
+            if {$stopping == [lindex $windows end]} {
+                return -options $options $message
+            }
+            continue
+        }
+        return [dict merge $figures [dict create cpu_s $cpu step_ps $step_ps]]
+    }
 }
 
 proc bench::predict {ring settings} {
@@ -485,18 +525,27 @@ proc bench::predict {ring settings} {
     walk::predict [cell $ring] [dict get $settings corner] [dict get $settings netlist] [expr {$load_ff / 1e3}]
 }
 
+# A mismatch sample prints the period alone, with its step and CPU time.
 proc bench::run {ring} {
     set settings [environment]
     set entry [entry $ring [dict get $settings corner]]
     set step_ps [dict get $entry step_ps]
     set period_ns [dict get $entry period_ns]
-    set walk [predict $ring $settings]
+    set sample [dict get $settings sample]
+    if {!$sample} {
+        set walk [predict $ring $settings]
+    }
     set figures [simulate $ring $settings $step_ps $period_ns [dict get $settings folder]]
     set period_ps [expr {[dict get $figures period] * 1e12}]
+    puts [format "period_ps = %.2f" $period_ps]
+    if {$sample} {
+        puts [format "step_ps = %g" $step_ps]
+        puts [format "cpu_s = %.1f" [dict get $figures cpu_s]]
+        return
+    }
     set high_ps [expr {[dict get $figures high] * 1e12}]
     set walk_period_ps [expr {[dict get $walk period] * 1e3}]
     set walk_high_ps [expr {[dict get $walk high] * 1e3}]
-    puts [format "period_ps = %.2f" $period_ps]
     puts [format "high_ps = %.2f" $high_ps]
     puts [format "walk_period_ps = %.2f" $walk_period_ps]
     puts [format "walk_high_ps = %.2f" $walk_high_ps]

@@ -206,6 +206,18 @@ test analyse-short-run {a run whose EN falls before the averaged periods end fai
     bench_test::analyse en {1.0 5.0}
 } -returnCodes error -match glob -result {*OUT rises 2 times while EN is high, and the figures need 3*}
 
+test analyse-running-only {a run that ends with EN high gives the period, high time, swing and start, and no stop} -body {
+    lassign [bench_test::ring {en {1.0} end 8.0}] times en out nodes
+    set figures [bench::analyse $times $en $out $nodes $bench_test::idle $bench_test::vdd 0]
+    list [near [dict get $figures period] 2e-9] [near [dict get $figures high] 0.8e-9] \
+        [near [dict get $figures start_periods] 0.1] [dict exists $figures stop_periods]
+} -result {1 1 1 0}
+
+test analyse-running-only-short {a run that ends with EN high before the averaged periods end fails} -body {
+    lassign [bench_test::ring {en {1.0} end 6.0}] times en out nodes
+    bench::analyse $times $en $out $nodes $bench_test::idle $bench_test::vdd 0
+} -returnCodes error -match glob -result {*OUT rises 2 times while EN is high, and the figures need 3*}
+
 test analyse-not-idle {a node away from its idle level when EN rises fails} -body {
     bench_test::analyse node_00_start 0 node_00 [lrange $bench_test::node_00_edges 1 end]
 } -returnCodes error -match glob -result {*node_00 is at 0.000 V when EN rises, not at its idle 1.8 V*}
@@ -309,24 +321,117 @@ test ring-not-in-table {a ring or a corner with no fixed step is refused} -body 
         [catch {bench::entry uxt_ring_inv_1 ff_n40C_1v95} second] $second
 } -match glob -result {1 {*no step is fixed for uxt_ring_inv_32 at tt_025C_1v80*} 1 {*no step is fixed for uxt_ring_inv_1 at ff_n40C_1v95*}}
 
-test plan-times {EN rises after 0.5 ns, falls 3.5 periods later, and the run ends 3.2 periods after} -body {
-    set plan [bench::plan 4.0 10]
-    lmap name {rise fall end step} {near [dict get $plan $name] [dict get {rise 5e-10 fall 1.45e-8 end 2.73e-8 step 1e-11} $name]}
+test plan-times {EN rises after 0.5 ns, falls 2.6 periods later, and the run ends 1.5 periods after} -body {
+    set plan [bench::plan 4.0 10 1.5]
+    lmap name {rise fall end step} {near [dict get $plan $name] [dict get {rise 5e-10 fall 1.09e-8 end 1.69e-8 step 1e-11} $name]}
 } -result {1 1 1 1}
+
+test plan-sample {a mismatch sample ends where EN would fall} -body {
+    set plan [bench::plan 4.0 10 0]
+    list [near [dict get $plan fall] 1.09e-8] [near [dict get $plan end] 1.09e-8]
+} -result {1 1}
 
 test deck-lines {the deck feeds VPWR from the corner, loads OUT and fixes the step} -body {
     set settings [dict create corner ss_100C_1v60 vdd 1.6 header /header.spice netlist /ring.spice]
-    set deck [bench::deck [ring::describe uxt_inv_1] $settings [bench::plan 4.0 10]]
+    set deck [bench::deck [ring::describe uxt_inv_1] $settings [bench::plan 4.0 10 1.5]]
     set wanted {
         {Vsupply VPWR 0 1.6}
-        {Ven EN 0 pwl(0 0 5e-10 0 5.2e-10 1.6 1.45e-08 1.6 1.452e-08 0)}
+        {Ven EN 0 pwl(0 0 5e-10 0 5.2e-10 1.6 1.09e-08 1.6 1.092e-08 0)}
         {Xring EN OUT VPWR 0 uxt_ring_inv_1}
         {Cload OUT 0 2.5f}
-        {tran 1e-11 2.73e-08 0 1e-11}
+        {tran 1e-11 1.69e-08 0 1e-11}
         {set num_threads=1}
     }
     lmap line $wanted {expr {$line in [split $deck \n]}}
 } -result {1 1 1 1 1 1}
+
+# RUNNING AGAIN
+# ngspice, the reader and the analysis are stood in for. The stand-in
+# analysis reports a running ring until the run is longer than
+# bench_test::running_until seconds.
+
+namespace eval bench_test {
+    variable ends {}
+    variable running_until 0.0
+    variable stoppings {}
+}
+
+proc bench_test::stand_in {} {
+    rename ::bench::ngspice ::bench_test::ngspice
+    rename ::bench::wave ::bench_test::wave
+    rename ::bench::analyse ::bench_test::analyse_ring
+    proc ::bench::ngspice {folder} {
+        return 10.0
+    }
+    proc ::bench::wave {path description end step} {
+        lappend bench_test::ends $end
+        set wave [dict create time {} v(en) {} v(out) {}]
+        foreach node [bench::nodes $description] {
+            dict set wave v(xring.$node) {}
+        }
+        return $wave
+    }
+    proc ::bench::analyse {times en out nodes idle vdd stopping} {
+        lappend bench_test::stoppings $stopping
+        if {$stopping && [lindex $bench_test::ends end] <= $bench_test::running_until} {
+            throw {BENCH RUNNING} "bench: node_01 is still between the rails, so the ring has not stopped"
+        }
+        return [dict create period 3e-9]
+    }
+    set bench_test::ends {}
+    set bench_test::stoppings {}
+}
+
+proc bench_test::restore {} {
+    rename ::bench::ngspice {}
+    rename ::bench::wave {}
+    rename ::bench::analyse {}
+    rename ::bench_test::ngspice ::bench::ngspice
+    rename ::bench_test::wave ::bench::wave
+    rename ::bench_test::analyse_ring ::bench::analyse
+}
+
+namespace eval bench_test {
+    variable settings [dict create corner tt_025C_1v80 vdd 1.8 header /header.spice netlist /ring.spice sample 0]
+}
+
+test simulate-stopped {a ring that stops within the first window runs once} -setup {
+    bench_test::stand_in
+    set bench_test::running_until 0.0
+} -body {
+    set figures [bench::simulate uxt_ring_inv_1 $bench_test::settings 5 3.0 [makeDirectory bench_stopped]]
+    list [lmap end $bench_test::ends {format %.4g $end}] [dict get $figures cpu_s]
+} -cleanup {
+    bench_test::restore
+} -result {1.28e-08 10.0}
+
+test simulate-runs-again {a ring still running after the first window runs again for the longest window, and both CPU times count} -setup {
+    bench_test::stand_in
+    set bench_test::running_until 1.3e-8
+} -body {
+    set figures [bench::simulate uxt_ring_inv_1 $bench_test::settings 5 3.0 [makeDirectory bench_again]]
+    list [lmap end $bench_test::ends {format %.4g $end}] [dict get $figures cpu_s]
+} -cleanup {
+    bench_test::restore
+} -result {{1.28e-08 1.73e-08} 20.0}
+
+test simulate-never-stops {a ring still running after the longest window fails} -setup {
+    bench_test::stand_in
+    set bench_test::running_until 1.0
+} -body {
+    bench::simulate uxt_ring_inv_1 $bench_test::settings 5 3.0 [makeDirectory bench_never]
+} -cleanup {
+    bench_test::restore
+} -returnCodes error -match glob -result {*has not stopped*}
+
+test simulate-sample {a mismatch sample runs once, until EN would fall, and is not timed for its stop} -setup {
+    bench_test::stand_in
+} -body {
+    bench::simulate uxt_ring_inv_1 [dict replace $bench_test::settings sample 1] 5 3.0 [makeDirectory bench_sample]
+    list [lmap end $bench_test::ends {format %.4g $end}] $bench_test::stoppings
+} -cleanup {
+    bench_test::restore
+} -result {8.3e-09 0}
 
 test environment-missing {a bench with no netlist fails} -setup {
     set saved [array get env SIGNOFF_*]

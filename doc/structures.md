@@ -78,9 +78,12 @@ yield deck runs on every ring's GDS.
 structures/bench.tcl is the bench that signoff runs for each ring at each
 corner, on the ring's rc extraction with signoff's model header. The ring's
 VGND is node 0, VPWR comes from the corner's supply and OUT drives a fixed
-2.5 fF, about the input of uxt_inv_1. EN is low for 0.5 ns, high for 3.5
-periods and low again for 3.2 periods. The transient uses the trapezoidal rule
-at a fixed maximum step and the KLU solver, in one ngspice thread.
+2.5 fF, about the input of uxt_inv_1. EN is low for 0.5 ns, high for 2.6
+periods and low again for 1.5 periods, in periods of the bench's table. A ring
+that has not stopped by then is run again with EN low for 3 periods, which
+leaves room for a stop of 2 periods, the limit, and a quiet period after it.
+The transient uses the trapezoidal rule at a fixed maximum step and the KLU
+solver, in one ngspice thread.
 
 | figure | definition |
 |---|---|
@@ -94,7 +97,8 @@ at a fixed maximum step and the KLU solver, in one ngspice thread.
 The swing is read mid-level because OUT overshoots both rails by about 5 % of
 vdd at its edges. The bench fails, with no figure, when OUT makes no full-swing
 edge, rises fewer than three times, or has a node between the rails in the last
-period of the run, and on any ngspice error or a missing or garbled output.
+period of the longer run, and on any ngspice error or a missing or garbled
+output.
 
 The walk (structures/walk.tcl) goes round the loop on the corner's Liberty.
 Each stage's load is the next pin capacitance of the edge it sees, the tap's
@@ -209,6 +213,9 @@ The row ring_inv_1_spread runs the uxt_inv_1 ring's bench at tt on 30
 mismatch samples with signoff's fixed seeds and reports the sample standard
 deviation of the period over its mean. It is a stretch row, printed and
 gating nothing, and it is the spread against which a measured die is judged.
+signoff sets SIGNOFF_SEED for a sample run only, and the bench then ends the
+run where EN would fall and prints the period, the step and the CPU time
+alone, without the walk and the stop.
 
 | ring | corner | samples | least period ps | greatest ps | mean ps | sigma ps | sigma / mean | CPU s |
 |---|---|---|---|---|---|---|---|---|
