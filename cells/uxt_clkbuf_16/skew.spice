@@ -12,7 +12,6 @@ ctwo two 0 100f
 xthree two 0 0 vdd vdd three uxt_clkbuf_16
 cthree three 0 100f
 
-
 * KLU gives every printed figure to the last digit at about 40 % of the
 * default solver's CPU time.
 .options klu
