@@ -125,9 +125,10 @@ made while the list holds a row.
 | structures/ | the ring description and the chain chooser, their floorplans and Magic layouts, the ring and chain benches and the Liberty walk |
 | study/ | kit.toml, which extracts the kit's cells for the comparison only, compare.tcl, the comparison with the kit, and taper.tcl, the taper study and its bench |
 | block/ | the bank's Verilog writer, logic bench, OpenROAD flow and GDS script, the technology LEF writer, and the bank's committed Verilog |
-| char/ | the characteriser, the Liberty writer, lib2v and the power report |
+| char/ | the characteriser, the Liberty writer, lib2v, the power report and the worker pool that every ngspice runner shares |
 | lef/, lib/, verilog/ | committed LEF, technology LEF, Liberty and Verilog views, copied from build/ by `make views` |
 | signoff/ | the configuration, the locked limits and the pending list |
+| .ci/ | run, the CI script, and steps.tcl, which reads the steps' times and the cores' load into the table of doc/budget.md |
 | tests/ | tcltest units; tests/cases/ holds the inputs we wrote |
 | doc/ | design notes and the design review table |
 
