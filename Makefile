@@ -63,7 +63,7 @@ STRUCTURE_CODE := structures/ring.tcl structures/floorplan.tcl
 .PHONY: structures
 
 build/spice/uxt_ring_%.spice: $(STRUCTURE_CODE) $(SPICE)
-	tclsh structures/ring.tcl uxt_$* $@
+	@$(timed) tclsh structures/ring.tcl uxt_$* $@
 
 build/gds/uxt_ring_%.gds: structures/build.tcl $(STRUCTURE_CODE) layout/magic.tcl $(GDS)
 	@mkdir -p build/mag
@@ -90,10 +90,10 @@ CHAIN_EXTRACTED := $(CHAINS:%=build/extracted/%.spice)
 structures: $(STRUCTURE_SPICE) $(STRUCTURE_GDS) $(CHAIN_VERILOG)
 
 build/spice/uxt_chain_%.spice: $(CHAIN_CODE) $(SPICE)
-	tclsh structures/chain.tcl spice uxt_chain_$* $@
+	@$(timed) tclsh structures/chain.tcl spice uxt_chain_$* $@
 
 build/verilog/uxt_chain_%.v: $(CHAIN_CODE)
-	tclsh structures/chain.tcl verilog uxt_chain_$* $@
+	@$(timed) tclsh structures/chain.tcl verilog uxt_chain_$* $@
 
 build/gds/uxt_chain_%.gds: structures/build.tcl $(STRUCTURE_CODE) $(CHAIN_CODE) structures/chain_floorplan.tcl layout/magic.tcl $(GDS)
 	@mkdir -p build/mag
@@ -105,9 +105,10 @@ build/lef/uxt_chain_%.lef: build/gds/uxt_chain_%.gds
 	@test -s $@
 
 # COMMITTED VIEWS
+# The Liberty keeps the time of its build, because the chains read it.
 views: netlists layouts structures liberty verilog $(TLEF)
 	@$(timed) { mkdir -p lef lib verilog && rm -f lef/uxt_*.lef lef/*.tlef lib/uxtaper__*.lib verilog/uxt_chain_*.v \
-		&& cp $(LEF) $(STRUCTURE_LEF) $(TLEF) lef/ && cp build/lib/uxtaper__*.lib lib/ \
+		&& cp $(LEF) $(STRUCTURE_LEF) $(TLEF) lef/ && cp -p build/lib/uxtaper__*.lib lib/ \
 		&& cp build/verilog/uxtaper.v $(CHAIN_VERILOG) verilog/; }
 
 # SIZING RUNS
@@ -260,15 +261,15 @@ bank-bench: $(BLOCK)/uxt_bank.v
 	@$(timed) tclsh block/bench.tcl $< $(BLOCK)/bench $(CELLS)
 
 bank-view: $(BLOCK)/uxt_bank.v
-	@cp $< block/uxt_bank.v
+	@$(timed) cp $< block/uxt_bank.v
 
 views: bank-view
 
 $(BLOCK)/uxt_bank.v: block/bank.tcl structures/ring.tcl $(LEF)
-	tclsh block/bank.tcl $@ $(CELLS)
+	@$(timed) tclsh block/bank.tcl $@ $(CELLS)
 
 $(TLEF) &: block/techlef.tcl layout/rules.tcl layout/rulebook.tcl
-	tclsh block/techlef.tcl $(KIT_TLEF) $(TLEF)
+	@$(timed) tclsh block/techlef.tcl $(KIT_TLEF) $(TLEF)
 
 # The flow and the GDS script read every LEF and layout of build/, the
 # structures' too, so under make -j they wait for all of them.
@@ -294,7 +295,7 @@ BANK_ANALOG_CI := 6
 .PHONY: bank-analog bank-analog-ci
 
 $(BANK_ANALOG)/uxt_bank.schematic.spice: block/analog.tcl $(BLOCK)/uxt_bank.v $(SPICE)
-	tclsh block/analog.tcl -schematic $(BLOCK)/uxt_bank.v $@
+	@$(timed) tclsh block/analog.tcl -schematic $(BLOCK)/uxt_bank.v $@
 
 $(BANK_ANALOG)/uxt_bank.spice: block/analog_bank.toml $(BANK_ANALOG)/uxt_bank.schematic.spice $(BLOCK)/uxt_bank.gds
 	@$(timed) signoff extract block/analog_bank.toml uxt_bank --to $(BANK_ANALOG) --out $(BANK_ANALOG)/signoff

@@ -1,8 +1,9 @@
 namespace eval steps {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # A core counts as idle in a sample when it was idle for more than half
-    # of it, and a stretch of idle samples longer than this is reported.
+    # A sample counts as idle when the cores together were idle for more
+    # than idle_share of one core, and a stretch of idle samples longer than
+    # idle_limit_s is reported.
     variable idle_share 0.5
     variable idle_limit_s 60
 }
@@ -42,7 +43,8 @@ proc steps::intermediates {folder target} {
 
 # STEP LOG
 # Each timed step of make prints "make NAME: W s wall, U s user, S s sys,
-# from T", where T is its start in seconds since the epoch.
+# from T", where T is its start in seconds since the epoch. A tool's output
+# without a newline may stand before it on the same line.
 
 proc steps::read_log {path} {
     if {![file readable $path]} {
@@ -52,9 +54,9 @@ proc steps::read_log {path} {
     set text [read $handle]
     close $handle
     set steps {}
-    set pattern {^make (.+): ([0-9.]+) s wall, ([0-9.]+) s user, ([0-9.]+) s sys, from ([0-9.]+)$}
+    set pattern {make (\S+): ([0-9.]+) s wall, ([0-9.]+) s user, ([0-9.]+) s sys, from ([0-9.]+)$}
     foreach line [split $text \n] {
-        if {![string match "make *: * s wall*" $line]} {
+        if {![string match "* s wall*" $line]} {
             continue
         }
         if {![regexp $pattern $line -> name wall user system start]} {
@@ -133,12 +135,12 @@ proc steps::read_samples {path} {
     set names {}
     foreach line $lines {
         set words [split [string trim $line]]
-        if {[llength $words] < 4 || [llength $words] % 3 != 1 || ![string is wide -strict [lindex $words 0]]} {
+        if {[llength $words] < 4 || [llength $words] % 3 != 1 || ![regexp {^[0-9]+$} [lindex $words 0]]} {
             error "steps: cannot read the sample '$line'"
         }
         set cores {}
         foreach {core busy idle} [lrange $words 1 end] {
-            if {![string is wide -strict $busy] || ![string is wide -strict $idle]} {
+            if {![regexp {^[0-9]+$} $busy] || ![regexp {^[0-9]+$} $idle]} {
                 error "steps: cannot read the sample '$line'"
             }
             dict set cores $core [list $busy $idle]
@@ -156,8 +158,8 @@ proc steps::read_samples {path} {
     return $samples
 }
 
-# Intervals between samples as {from to idle_cores}, where idle_cores is
-# the count of cores idle for more than idle_share of the interval.
+# Intervals between samples as {from to idle}, where idle is 1 when the
+# cores' idle ticks add up to more than idle_share of one core's ticks.
 proc steps::intervals {samples} {
     variable idle_share
     set intervals {}
@@ -167,7 +169,7 @@ proc steps::intervals {samples} {
         if {$to <= $from} {
             error "steps: samples at $from and $to s are out of order"
         }
-        set idle 0
+        set idle_cores 0.0
         dict for {core counts} $second {
             lassign [dict get $first $core] busy_before idle_before
             lassign $counts busy_after idle_after
@@ -176,17 +178,17 @@ proc steps::intervals {samples} {
             if {$busy < 0 || $rest < 0} {
                 error "steps: the ticks of $core fall between $from and $to s"
             }
-            if {$busy + $rest > 0 && $rest > $idle_share * ($busy + $rest)} {
-                incr idle
+            if {$busy + $rest > 0} {
+                set idle_cores [expr {$idle_cores + double($rest) / ($busy + $rest)}]
             }
         }
-        lappend intervals [list $from $to $idle]
+        lappend intervals [list $from $to [expr {$idle_cores > $idle_share}]]
     }
     return $intervals
 }
 
-# Stretches longer than idle_limit_s in which at least one core was idle,
-# each as {from to} in seconds.
+# Stretches longer than idle_limit_s of idle samples, each as {from to}
+# in seconds.
 proc steps::idle_stretches {intervals} {
     variable idle_limit_s
     set stretches {}
@@ -241,9 +243,9 @@ proc steps::table {steps samples} {
     if {$samples ne ""} {
         set stretches [idle_stretches [intervals $samples]]
         if {[llength $stretches] == 0} {
-            lappend lines "No core was idle for longer than $steps::idle_limit_s s."
+            lappend lines "No stretch of over $steps::idle_limit_s s left half a core or more idle."
         } else {
-            lappend lines "" "| a core idle from (s) | to (s) | steps running |" "|---|---|---|"
+            lappend lines "" "| idle from (s) | to (s) | steps running |" "|---|---|---|"
             foreach stretch $stretches {
                 lassign $stretch from to
                 lappend lines [format "| %.0f | %.0f | %s |" [expr {$from - $first}] [expr {$to - $first}] \

@@ -71,8 +71,7 @@ proc char::begin {job worker} {
     close $handle
     file delete [dict get $job result] [file join $folder cpu.txt]
     set session [file join $::here session.tcl]
-    return [list sh -c "[list [info nameofexecutable]] [list $session] [list $path]; status=\$?;\
-        times > [list [file join $folder cpu.txt]]; exit \$status"]
+    return [pool::timed $folder [join [lmap word [list [info nameofexecutable] $session $path] {pool::quote $word}]]]
 }
 
 proc char::finish {job worker} {
@@ -364,6 +363,17 @@ proc char::merge {corner cells} {
     puts -nonewline $handle $text
     close $handle
     liberty::read $path.part
+    # An unchanged Liberty keeps its time, so that make does not rebuild
+    # what reads it.
+    if {[file readable $path]} {
+        set handle [open $path]
+        set before [read $handle]
+        close $handle
+        if {$before eq $text} {
+            file delete $path.part
+            return $path
+        }
+    }
     file rename -force $path.part $path
     return $path
 }

@@ -48,7 +48,7 @@ proc pool::cpu_seconds {which {path /proc/self/stat}} {
         error "pool: $path is too short for its CPU times"
     }
     foreach value $times {
-        if {![string is wide -strict $value] || $value < 0} {
+        if {![regexp {^[0-9]+$} $value]} {
             error "pool: CPU time '$value' in $path is not a tick count"
         }
     }
@@ -76,15 +76,24 @@ proc pool::shell_seconds {path} {
     return [expr {60 * $user_m + $user_s + 60 * $system_m + $system_s}]
 }
 
-# A command line that runs ngspice on deck.sp in a folder under sh, whose
-# `times` then writes the run's CPU time to cpu.txt.
-proc pool::ngspice {folder defines {deck deck.sp} {log deck.log}} {
+# A word quoted for sh.
+proc pool::quote {word} {
+    return '[string map [list ' {'\''}] $word]'
+}
+
+# A command line that runs a command in a folder under sh, whose `times`
+# then writes the command's CPU time to cpu.txt in that folder.
+proc pool::timed {folder command} {
+    return [list sh -c "cd [quote $folder] || exit 1; $command; status=\$?; times > cpu.txt; exit \$status"]
+}
+
+# ngspice on deck.sp, its output in deck.log.
+proc pool::ngspice {folder defines} {
     set command ngspice
     foreach define $defines {
-        append command " -D $define"
+        append command " -D [quote $define]"
     }
-    return [list sh -c "cd [list $folder] && $command -b [list $deck] > [list $log] 2>&1;\
-        status=\$?; times > cpu.txt; exit \$status"]
+    return [timed $folder "$command -b deck.sp > deck.log 2>&1"]
 }
 
 # SLOTS
@@ -112,38 +121,46 @@ proc pool::server {flags} {
     return ""
 }
 
+# The step's own slot goes to whichever job starts first. When the job
+# that holds it ends while another holds a token, that job takes the own
+# slot over and its token goes back at once, so that a core that this step
+# no longer uses is free for another step.
 proc pool::open_slots {path} {
     variable slots
+    set slots [dict create channel "" own "" held {}]
     if {$path eq ""} {
-        set slots {}
         return
     }
     set channel [open $path {RDWR NONBLOCK}]
     # One byte a read, so that no token waits in Tcl's buffer and is lost.
     fconfigure $channel -blocking 0 -translation binary -buffering none -buffersize 1
-    set slots [dict create channel $channel held {}]
+    dict set slots channel $channel
 }
 
 proc pool::close_slots {} {
     variable slots
-    if {$slots eq ""} {
-        return
-    }
     set channel [dict get $slots channel]
-    foreach token [dict values [dict get $slots held]] {
-        puts -nonewline $channel $token
+    if {$channel ne ""} {
+        foreach token [dict values [dict get $slots held]] {
+            puts -nonewline $channel $token
+        }
+        fileevent $channel readable {}
+        close $channel
     }
-    fileevent $channel readable {}
-    close $channel
-    set slots {}
+    set slots [dict create channel "" own "" held {}]
 }
 
 proc pool::take_slot {worker} {
     variable slots
-    if {$worker == 1 || $slots eq ""} {
+    set channel [dict get $slots channel]
+    if {$channel eq ""} {
         return 1
     }
-    set token [read [dict get $slots channel] 1]
+    if {[dict get $slots own] eq ""} {
+        dict set slots own $worker
+        return 1
+    }
+    set token [read $channel 1]
     if {$token eq ""} {
         return 0
     }
@@ -153,11 +170,22 @@ proc pool::take_slot {worker} {
 
 proc pool::give_slot {worker} {
     variable slots
-    if {$slots eq "" || ![dict exists $slots held $worker]} {
+    set channel [dict get $slots channel]
+    if {$channel eq ""} {
         return
     }
-    puts -nonewline [dict get $slots channel] [dict get $slots held $worker]
-    dict unset slots held $worker
+    if {[dict get $slots own] eq $worker} {
+        dict set slots own ""
+        set holders [dict keys [dict get $slots held]]
+        if {[llength $holders] > 0} {
+            set worker [lindex $holders 0]
+            dict set slots own $worker
+        }
+    }
+    if {[dict exists $slots held $worker]} {
+        puts -nonewline $channel [dict get $slots held $worker]
+        dict unset slots held $worker
+    }
 }
 
 # WORKERS
@@ -222,19 +250,22 @@ proc pool::fail {index job message} {
     variable results
     set command [dict get $context failed]
     if {$command eq ""} {
-        lappend failures "[label $job]: $message"
+        lappend failures "[label $index $job]: $message"
+    } elseif {[catch {{*}$command $job $message} result]} {
+        lappend failures "[label $index $job]: $message, and then $result"
     } else {
-        dict set results $index [{*}$command $job $message]
+        dict set results $index $result
     }
 }
 
-proc pool::label {job} {
+# A label that cannot be made gives way to the job's place in the list.
+proc pool::label {index job} {
     variable context
     set command [dict get $context label]
-    if {$command eq ""} {
-        return "job"
+    if {$command eq "" || [catch {{*}$command $job} label]} {
+        return "job [expr {$index + 1}]"
     }
-    return [{*}$command $job]
+    return $label
 }
 
 # Idle workers take jobs while slots are free. A worker that finds no
@@ -258,7 +289,7 @@ proc pool::dispatch {} {
         }
     }
     set waiting $idle
-    if {$slots ne ""} {
+    if {[dict get $slots channel] ne ""} {
         set wanted [expr {[llength $pending] > 0 && [llength $waiting] > 0}]
         fileevent [dict get $slots channel] readable [expr {$wanted ? {pool::dispatch} : {}}]
     }

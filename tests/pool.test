@@ -4,8 +4,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 source [file join $root char pool.tcl]
 
+# Run files go under build/, out of the tracked tree, and are removed at
+# the end.
 namespace eval pool_test {
-    variable folder [file join [tcltest::temporaryDirectory] pool_test]
+    variable folder [file join $root build tests pool_test]
 }
 
 # Each job sleeps, then writes its start and end in ms to its own file, and
@@ -134,6 +136,31 @@ test missing-command {a command that is not there fails} -setup {
 } -returnCodes error -match glob -result {1 of 1 jobs failed:
 job a: couldn't execute*}
 
+test folder-quoted {a folder with a space and a quote takes its CPU time} -setup {
+    pool_test::fresh
+    set odd [file join $pool_test::folder "odd name's"]
+    file mkdir $odd
+} -body {
+    pool::run [list $odd] {apply {{folder worker} {pool::timed $folder true}}} list -flags ""
+    file exists [file join $odd cpu.txt]
+} -result 1
+
+test label-fails {a label that cannot be made gives the job's place} -setup {
+    pool_test::fresh
+} -body {
+    pool::run [pool_test::jobs {a 0 0 b 0 2}] pool_test::begin pool_test::finish \
+        -label {apply {{job} {error "no label"}}} -flags ""
+} -returnCodes error -result {1 of 2 jobs failed:
+job 2: child process exited abnormally}
+
+test failed-fails {a failure whose stand-in cannot be made is still raised} -setup {
+    pool_test::fresh
+} -body {
+    pool::run [pool_test::jobs {a 0 1}] pool_test::begin pool_test::finish -label pool_test::label \
+        -failed {apply {{job message} {error "no stand-in"}}} -flags ""
+} -returnCodes error -result {1 of 1 jobs failed:
+job a: child process exited abnormally, and then no stand-in}
+
 # JOB SERVER
 # A fifo with one token stands in for make's, so three workers run at
 # most two jobs at once: the slot this process holds and the token.
@@ -152,6 +179,26 @@ test server-slots {a job server with one free token lets two jobs run at once an
 } -cleanup {
     close $keeper
 } -result {2 +}
+
+test server-handover {a job still running takes the step's own slot over, and its token goes back} -setup {
+    pool_test::fresh
+    set fifo [file join $pool_test::folder fifo]
+    exec mkfifo $fifo
+    set keeper [open $fifo {RDWR NONBLOCK}]
+    fconfigure $keeper -translation binary -buffering none -blocking 0 -buffersize 1
+    puts -nonewline $keeper +
+    set ::pool_test::seen ""
+    after 500 {
+        set ::pool_test::seen [read $keeper 1]
+        puts -nonewline $keeper $::pool_test::seen
+    }
+} -body {
+    pool::run [pool_test::jobs {a 0.1 0 b 1.0 0}] pool_test::begin pool_test::finish \
+        -workers 2 -flags "s -j2 --jobserver-auth=fifo:$fifo"
+    list $::pool_test::seen [read $keeper]
+} -cleanup {
+    close $keeper
+} -result {+ +}
 
 test server-none {without a job server the workers count is the limit} -body {
     pool::server "s -j2"
@@ -193,6 +240,10 @@ test cpu-garbled {a garbled tick count fails} -body {
     pool::cpu_seconds children [file join $cases pool_stat_garbled.txt]
 } -returnCodes error -match glob -result {*'5x0'*is not a tick count}
 
+test cpu-hex {a tick count in another base fails} -body {
+    pool::cpu_seconds children [file join $cases pool_stat_hex.txt]
+} -returnCodes error -match glob -result {*'0x10'*is not a tick count}
+
 test cpu-short {a status line without the CPU fields fails} -body {
     pool::cpu_seconds own [file join $cases pool_stat_short.txt]
 } -returnCodes error -match glob -result {*too short*}
@@ -209,4 +260,5 @@ test cpu-unknown {an unknown kind of CPU time fails} -body {
     pool::cpu_seconds threads [file join $cases pool_stat.txt]
 } -returnCodes error -match glob -result {*not own, children or all}
 
+file delete -force $pool_test::folder
 cleanupTests

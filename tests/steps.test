@@ -36,6 +36,11 @@ test log-cpu {a step's CPU time is its user and system time} -body {
     dict get [lindex [steps::read_log [file join $cases steps_log.txt]] end] cpu
 } -result 160.0
 
+test log-glued {a step line after a tool's output on the same line is read} -body {
+    set path [tcltest::makeFile "compare: donemake signoff-run: 3000.0 s wall, 3400.0 s user, 80.0 s sys, from 1000100.00" steps_log_glued.txt]
+    dict get [lindex [steps::read_log $path] 0] cpu
+} -result 3480.0
+
 test log-garbled {a step line that cannot be read fails} -body {
     steps::read_log [file join $cases steps_log_garbled.txt]
 } -returnCodes error -match glob -result {steps: cannot read the step line*}
@@ -49,21 +54,28 @@ test log-missing {a missing log fails} -body {
 } -returnCodes error -match glob -result {steps: no log*}
 
 # CORE LOAD
-# In the samples core 1 idles from 10 to 71 s, 61 s, just past the limit,
-# and again from 101 to 161 s, 60 s, at it. From 81 to 101 s each core is
-# idle for half the time, which is not more than idle_share.
+# In the samples core 1 idles from 10 to 71 s, 61 s, just past the limit.
+# From 81 to 101 s each core is idle for a quarter of the time, half a core
+# in all, which is not more than idle_share. From 101 to 161 s, 60 s, at the
+# limit, and from 171 to 232 s, 61 s, each core is idle for 45 % of the
+# time, so that no core alone is idle for half of it.
 
-test idle-stretch {only the stretch past the limit is reported} -body {
+test idle-stretch {only the stretches past the limit are reported} -body {
     set samples [steps::read_samples [file join $cases steps_samples.txt]]
     lmap stretch [steps::idle_stretches [steps::intervals $samples]] {
         lmap time $stretch {expr {round($time - 1000000)}}
     }
-} -result {{10 71}}
+} -result {{10 71} {171 232}}
 
-test idle-half {a core idle for half an interval is not idle} -body {
+test idle-half {half a core idle over both cores is not idle} -body {
     set samples [steps::read_samples [file join $cases steps_samples.txt]]
     lindex [steps::intervals $samples] 4 2
 } -result 0
+
+test idle-split {idle time split over both cores counts} -body {
+    set samples [steps::read_samples [file join $cases steps_samples.txt]]
+    lindex [steps::intervals $samples] 5 2
+} -result 1
 
 test idle-either-core {a stretch is found on whichever core idles} -body {
     set lines {}
@@ -75,7 +87,7 @@ test idle-either-core {a stretch is found on whichever core idles} -body {
     lmap stretch [steps::idle_stretches [steps::intervals [steps::read_samples $path]]] {
         lmap time $stretch {expr {round($time - 1000000)}}
     }
-} -result {{10 71}}
+} -result {{10 71} {171 232}}
 
 test samples-garbled {a sample that cannot be read fails} -body {
     steps::read_samples [file join $cases steps_samples_garbled.txt]
@@ -128,7 +140,7 @@ test table-idle {the idle stretch names the steps that ran in it} -body {
     set steps [list [dict create name first start 1000000.0 wall 20.0 cpu 40.0] \
         [dict create name second start 1000030.0 wall 100.0 cpu 100.0]]
     set table [steps::table $steps [steps::read_samples [file join $cases steps_samples.txt]]]
-    lindex [split $table \n] end
+    lsearch -inline [split $table \n] {| 10 | *}
 } -result {| 10 | 71 | first, second |}
 
 cleanupTests

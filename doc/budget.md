@@ -14,10 +14,16 @@ costliest benches to make room.
 - Every ngspice runner of the project goes through one worker pool, char/pool.tcl:
   the characteriser, the comparison, the taper study, the bank's analog run, the
   ring and chain benches and the characteriser's sessions. Under make -j the pool
-  takes its slots from make's job server. The step itself holds one slot, and
-  each further worker takes a token from make's fifo for each run and gives it
-  back when the run ends. make is then the one scheduler, and a core that one
-  step leaves free goes to the next run of another.
+  takes its slots from make's job server. The step's own slot goes to its first
+  run, and each further run takes a token from make's fifo and gives it back when
+  it ends. When the run that holds the own slot ends first, a run still going
+  takes the own slot over and gives its token back at once. make is then the one
+  scheduler of our own runs, and a core that one step leaves free goes to the
+  next run of another.
+- Note that the signoff run and the OpenROAD flow each take one slot from make
+  but use both cores on their own. While either runs beside another step, three
+  processes share the two cores. No core idles then, but a step's wall time in
+  the table below is longer than it would be alone.
 - The same file holds the one reader of a process's CPU time from /proc and the
   one reader of the `times` output that each ngspice run leaves in its folder.
 - The comparison with the kit and the bank's analog run wait for the Liberty, so
@@ -34,7 +40,7 @@ Each step prints a line `make STEP: W s wall, U s user, S s sys, from T`, where
 the CPU time is that of the step and every process it waited for. `.ci/run`
 samples the load of its cores from /proc/stat every 5 s beside make, and ends
 with `tclsh .ci/steps.tcl table`, which lists the steps and every stretch longer
-than 60 s in which a core was idle for more than half of each sample.
+than 60 s in which the cores together were idle for more than half a core.
 
 ## Cheaper benches
 
