@@ -467,3 +467,96 @@ own, which agreed with signoff's within 0.2 ps on uxt_chain_100ff_alternate.
      - low
      - The name must give its load without a leading zero.
      - Unit test name-leading-zero.
+
+Review of the scheduling of make check
+--------------------------------------
+
+make check now runs its steps under make -j, and every ngspice runner takes
+its slots from make's job server (doc/budget.md). That changed how the project
+runs, so it had one reviewer of its own, given the requirements of the CI time
+and the plan. The reviewer read the Makefile, char/pool.tcl, .ci/steps.tcl,
+.ci/run, their tests and the pool's callers, and ran the unit tests and small
+cases of its own on one core. It ran no ngspice, signoff or make check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - With one token and runs of 0.1 s and 1.0 s on two workers, the fifo
+       was still empty at 0.5 s: the second run kept its token while the
+       step's own slot idled.
+     - medium
+     - The run still going takes the own slot over and gives its token back.
+     - Unit test server-handover.
+   * - 2
+     - signoff run and OpenROAD take one slot each but use both cores, so
+       three processes ran at once under make -j2.
+     - medium
+     - No change. Both tools schedule their own threads, and signoff's runs
+       are not ours to limit. The cores do not idle; doc/budget.md says that
+       make schedules our own runs only.
+     - The step table of doc/budget.md.
+   * - 3
+     - Both cores 55 % busy for 120 s, 0.9 of a core idle, printed "No core
+       was idle". The sampler also stopped after 83 minutes.
+     - medium
+     - Idle time is summed over the cores, and the sampler runs for 2 hours.
+     - Unit tests idle-split, idle-half and idle-stretch.
+   * - 4
+     - A tool's output without a newline before a step line dropped the step
+       from the table without an error.
+     - low
+     - The step line is read wherever it starts on the line, and a line with
+       a wall time that cannot be read fails.
+     - Unit tests log-glued and log-garbled.
+   * - 5
+     - The ring and chain netlists, the chain Verilog, the bank's Verilog, the
+       technology LEF, the analog schematic and bank-view were not timed.
+     - low
+     - Every recipe of make check is timed.
+     - The step table of doc/budget.md.
+   * - 6
+     - pool.test wrote its run files into the repository root, and they had
+       been committed, so every make check left the tree changed.
+     - medium
+     - The files are removed from the repository, and the test writes under
+       build/ and removes its folder.
+     - The clean tree after make check.
+   * - 7
+     - A tick count of 0x10 or 010 in /proc was read as 16 or 8.
+     - low
+     - Tick counts must be decimal digits.
+     - Unit test cpu-hex.
+   * - 8
+     - A label or -failed callback that failed lost the job's failure behind
+       a dictionary error.
+     - low
+     - A label that cannot be made gives the job's place, and a failed
+       stand-in is raised with the failure.
+     - Unit tests label-fails and failed-fails.
+   * - 9
+     - A run folder with a space failed its cd, and cpu.txt went to the
+       caller's folder.
+     - low
+     - Folders and defines are quoted for sh, and the command stops when the
+       cd fails.
+     - Unit test folder-quoted.
+   * - 10
+     - After a build, every make rewrote the typical Liberty and so redid the
+       six chains, the flow and the bank's GDS.
+     - low
+     - The characteriser keeps an unchanged Liberty, and make views copies it
+       with its time.
+     - Not tested; a clean clone builds everything once.
+   * - 11
+     - The table of steps on two cores and the CI time under 38 minutes were
+       not in the documents yet.
+     - medium
+     - The run of doc/budget.md, Steps on two cores, gives both.
+     - doc/budget.md and the README.
