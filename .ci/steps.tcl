@@ -210,6 +210,59 @@ proc steps::idle_stretches {intervals} {
     return $stretches
 }
 
+# GROUPS
+# The many short runs of one kind stand as one row: from the first start
+# to the last end, with the sum of their CPU time.
+
+proc steps::group_of {name} {
+    foreach {pattern group} {
+        build/spice/uxt_ring_* {ring netlists}
+        build/spice/uxt_chain_* {chain netlists}
+        build/spice/* {cell netlists}
+        build/gds/uxt_ring_* {ring layouts}
+        build/gds/uxt_chain_* {chain layouts}
+        build/gds/* {cell layouts}
+        build/extracted/* extractions
+        build/verilog/uxt_chain_* {chain Verilog}
+    } {
+        if {[string match $pattern $name]} {
+            return $group
+        }
+    }
+    return $name
+}
+
+proc steps::grouped {steps} {
+    set groups {}
+    set order {}
+    foreach step $steps {
+        set name [group_of [dict get $step name]]
+        set start [dict get $step start]
+        set end [expr {$start + [dict get $step wall]}]
+        if {![dict exists $groups $name]} {
+            lappend order $name
+            dict set groups $name [dict create name $name start $start end $end cpu 0.0 count 0]
+        }
+        dict with groups $name {
+            set start [expr {min($start, [dict get $step start])}]
+            set end [expr {max($end, [dict get $step start] + [dict get $step wall])}]
+            set cpu [expr {$cpu + [dict get $step cpu]}]
+            incr count
+        }
+    }
+    set result {}
+    foreach name $order {
+        set group [dict get $groups $name]
+        set label $name
+        if {[dict get $group count] > 1} {
+            append label " ([dict get $group count])"
+        }
+        lappend result [dict create name $label start [dict get $group start] \
+            wall [expr {[dict get $group end] - [dict get $group start]}] cpu [dict get $group cpu]]
+    }
+    return $result
+}
+
 # TABLE
 
 proc steps::running {steps from to} {
@@ -233,7 +286,7 @@ proc steps::table {steps samples} {
         set cpu [expr {$cpu + [dict get $step cpu]}]
     }
     set lines [list "| step | start (s) | wall (s) | CPU (s) | cores |" "|---|---|---|---|---|"]
-    foreach step $steps {
+    foreach step [grouped $steps] {
         set wall [dict get $step wall]
         lappend lines [format "| %s | %.0f | %.1f | %.1f | %.2f |" [dict get $step name] \
             [expr {[dict get $step start] - $first}] $wall [dict get $step cpu] \

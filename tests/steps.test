@@ -133,8 +133,17 @@ test cores-garbled {a core list that cannot be read fails} -body {
 
 test table-row {a step's row gives its start from the first, wall, CPU and cores} -body {
     set table [steps::table [steps::read_log [file join $cases steps_log.txt]] ""]
-    lindex [split $table \n] 4
+    lindex [split $table \n] 3
 } -result {| liberty | 20 | 100.0 | 160.0 | 1.60 |}
+
+test table-group {the layouts of the cells stand as one row from the first start to the last end} -body {
+    set table [steps::table [steps::read_log [file join $cases steps_log.txt]] ""]
+    lindex [split $table \n] 2
+} -result {| cell layouts (2) | 0 | 12.8 | 5.3 | 0.42 |}
+
+test group-rings {a ring's layout is not a cell's} -body {
+    list [steps::group_of build/gds/uxt_ring_inv_1.gds] [steps::group_of build/gds/uxt_inv_1.gds] [steps::group_of liberty]
+} -result {{ring layouts} {cell layouts} liberty}
 
 test table-idle {the idle stretch names the steps that ran in it} -body {
     set steps [list [dict create name first start 1000000.0 wall 20.0 cpu 40.0] \
