@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] char pool.tcl]
+
 namespace eval steps {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -47,12 +49,7 @@ proc steps::intermediates {folder target} {
 # without a newline may stand before it on the same line.
 
 proc steps::read_log {path} {
-    if {![file readable $path]} {
-        error "steps: no log $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [pool::read_text $path "steps: no log"]
     set steps {}
     set pattern {make (\S+): ([0-9.]+) s wall, ([0-9.]+) s user, ([0-9.]+) s sys, from ([0-9.]+)$}
     foreach line [split $text \n] {
@@ -76,9 +73,7 @@ proc steps::read_log {path} {
 # run may use, its name with its busy and idle ticks from /proc/stat.
 
 proc steps::allowed_cores {{path /proc/self/status}} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [pool::read_text $path "steps: no process status"]
     if {![regexp -line {^Cpus_allowed_list:\s*(\S+)$} $text -> list]} {
         error "steps: no Cpus_allowed_list in $path"
     }
@@ -98,9 +93,7 @@ proc steps::allowed_cores {{path /proc/self/status}} {
 }
 
 proc steps::ticks {cores {path /proc/stat}} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [pool::read_text $path "steps: no CPU counts"]
     set line [clock milliseconds]
     foreach core $cores {
         if {![regexp -line "^$core\\s+(\[0-9 \]+)$" $text -> counts]} {
@@ -125,12 +118,7 @@ proc steps::sample {path count seconds} {
 }
 
 proc steps::read_samples {path} {
-    if {![file readable $path]} {
-        error "steps: no samples $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [split [string trim [pool::read_text $path "steps: no samples"]] \n]
     set samples {}
     set names {}
     foreach line $lines {

@@ -10,6 +10,18 @@ namespace eval pool {
     variable changed 0
 }
 
+# FILES
+
+proc pool::read_text {path missing} {
+    if {![file readable $path]} {
+        error "$missing $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # CPU TIME
 # Fields 14 to 17 of /proc/PID/stat after the command name: user and system
 # time of the process, then of the children it has waited for, in ticks.
@@ -33,12 +45,7 @@ proc pool::cpu_seconds {which {path /proc/self/stat}} {
         all {set fields {0 1 2 3}}
         default {error "pool: CPU time of '$which' is not own, children or all"}
     }
-    if {![file readable $path]} {
-        error "pool: no process status $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path "pool: no process status"]
     set close [string last ")" $text]
     if {$close < 0} {
         error "pool: no command name in $path"
@@ -62,12 +69,7 @@ proc pool::cpu_seconds {which {path /proc/self/stat}} {
 # The CPU time that a shell's `times` printed: its second line is the user
 # and system time of the shell's children.
 proc pool::shell_seconds {path} {
-    if {![file readable $path]} {
-        error "pool: no CPU time $path"
-    }
-    set handle [open $path]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
+    set lines [split [string trim [read_text $path "pool: no CPU time"]] \n]
     set pattern {^([0-9]+)m([0-9]+\.?[0-9]*)s ([0-9]+)m([0-9]+\.?[0-9]*)s$}
     if {[llength $lines] != 2 || ![regexp $pattern [string trim [lindex $lines 1]] -> user_m user_s system_m system_s]} {
         error "pool: cannot read the CPU time in $path"

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] .. char pool.tcl]
+
 namespace eval walk {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
@@ -229,13 +231,7 @@ proc walk::netlist {text source} {
 }
 
 proc walk::read_text {path} {
-    if {![file readable $path]} {
-        error "walk: cannot read netlist $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [pool::read_text $path "walk: cannot read netlist"]
 }
 
 proc walk::read_netlist {path} {

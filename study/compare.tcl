@@ -342,12 +342,7 @@ proc compare::inner_resistance {netlist pin} {
 # AREA
 
 proc compare::area {path name} {
-    if {![file readable $path]} {
-        error "compare: no LEF $path for the area of $name"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [pool::read_text $path "compare: no LEF for the area of $name:"]
     set start [string first "\nMACRO $name\n" $text]
     if {$start < 0} {
         error "compare: $path has no MACRO $name"
@@ -425,12 +420,7 @@ proc compare::liberty_path {corner} {
 }
 
 proc compare::liberty_cell {path name} {
-    if {![file readable $path]} {
-        error "compare: cannot read $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [pool::read_text $path "compare: cannot read"]
     set start [string first "cell (\"$name\")" $text]
     if {$start < 0} {
         error "compare: $path has no cell $name"
