@@ -60,18 +60,22 @@ proc char::label {job} {
     return $label
 }
 
+# The session empties its run folder first, so the shell that times it
+# works in the folder above.
 proc char::begin {job worker} {
     variable root
-    set folder [file join $root build char work $worker]
+    set work [file join $root build char work]
+    set folder [file join $work $worker]
     file mkdir $folder [file dirname [dict get $job result]]
     dict set job run $folder
-    set path [file join $root build char work job_$worker.tcl]
+    set path [file join $work job_$worker.tcl]
     set handle [open $path w]
     puts $handle $job
     close $handle
-    file delete [dict get $job result] [file join $folder cpu.txt]
+    file delete [dict get $job result] [file join $work job_$worker.cpu]
     set session [file join $::here session.tcl]
-    return [pool::timed $folder [join [lmap word [list [info nameofexecutable] $session $path] {pool::quote $word}]]]
+    return [pool::timed $work [join [lmap word [list [info nameofexecutable] $session $path] {pool::quote $word}]] \
+        job_$worker.cpu]
 }
 
 proc char::finish {job worker} {
@@ -79,7 +83,7 @@ proc char::finish {job worker} {
     if {![file exists [dict get $job result]]} {
         error "the session wrote no result [dict get $job result]"
     }
-    set used [pool::shell_seconds [file join $root build char work $worker cpu.txt]]
+    set used [pool::shell_seconds [file join $root build char work job_$worker.cpu]]
     puts [format "char: %s done in %.1f CPU-s" [label $job] $used]
     return $used
 }

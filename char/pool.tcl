@@ -84,9 +84,11 @@ proc pool::quote {word} {
 }
 
 # A command line that runs a command in a folder under sh, whose `times`
-# then writes the command's CPU time to cpu.txt in that folder.
-proc pool::timed {folder command} {
-    return [list sh -c "cd [quote $folder] || exit 1; $command; status=\$?; times > cpu.txt; exit \$status"]
+# then writes the command's CPU time to a file of that folder. Note that
+# the command must not remove the folder, or the shell has nowhere to
+# write the file.
+proc pool::timed {folder command {cpu cpu.txt}} {
+    return [list sh -c "cd [quote $folder] || exit 1; $command; status=\$?; times > [quote $cpu]; exit \$status"]
 }
 
 # ngspice on deck.sp, its output in deck.log.

@@ -572,6 +572,26 @@ test lib2v-function {a function that Verilog cannot take is refused} -body {
     lib2v::expression {A+B}
 } -returnCodes error -match glob -result {*cannot translate*}
 
+# SESSIONS
+# The two sessions of uxt_inv_1 at tt through the pool, with their results
+# in a folder of the test's own. A session empties its run folder first,
+# which must not cost it its CPU time. It needs the extracted netlist.
+
+test sessions-run {the sessions of uxt_inv_1 at tt give their results and CPU times} -body {
+    set corners [method::corners [file join $root signoff uxtaper.limits.toml]]
+    set folder [file join $root build tests char_sessions]
+    file delete -force $folder
+    set jobs {}
+    foreach job [char::jobs [method::cell uxt_inv_1] [dict get $corners tt_025C_1v80]] {
+        dict set job result [file join $folder [file tail [dict get $job result]]]
+        lappend jobs $job
+    }
+    set used [char::run $jobs 2]
+    set results [lsort [lmap path [glob -directory $folder *.result] {file tail $path}]]
+    file delete -force $folder
+    list $results [llength [lmap seconds $used {if {$seconds > 0} {set seconds} else continue}]]
+} -result {{A_Y.result static.result} 2}
+
 # SECOND SIMULATION
 # One point of the built typical Liberty of uxt_inv_1 (slew 0.15 ns, load
 # 0.01 pF) against an ngspice run of its own with a 1 ps step, measured by
