@@ -113,12 +113,15 @@ views: netlists layouts structures liberty verilog $(TLEF)
 
 # SIZING RUNS
 # The ngspice runs on schematic netlists that set the widths in doc/cells.md.
-sizing: netlists
+# A cell is sized before it is drawn, so every schematic is netlisted here.
+SCHEMATICS := $(sort $(notdir $(basename $(wildcard cells/uxt_*/uxt_*.sch))))
+
+sizing: $(SCHEMATICS:%=build/spice/%.spice)
 	@mkdir -p build/sizing
 	@echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/sizing/models.spice
 	@cp build/sizing/models.spice build/sizing/models_tt.spice
 	@echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice ss" > build/sizing/models_ss.spice
-	@$(timed) for bench in cells/*/fall.spice cells/*/ramps_*.spice cells/*/balance.spice cells/*/sweep.spice; do \
+	@$(timed) for bench in cells/*/fall.spice cells/*/ramps_*.spice cells/*/balance.spice cells/*/sweep.spice cells/*/capture*.spice; do \
 		echo "$$bench"; ngspice -b $$bench > build/sizing/$$(basename $$(dirname $$bench))_$$(basename $$bench .spice).txt 2>&1 || exit 1; \
 		grep -E "^load" build/sizing/$$(basename $$(dirname $$bench))_$$(basename $$bench .spice).txt || exit 1; \
 	done

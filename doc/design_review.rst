@@ -166,6 +166,78 @@ the row says so and names the part; its open items stand in signoff/pending.
        uxt_clkbuf_8 rings miss at -5.24 and -5.73 % and stand in
        signoff/pending. ``make check`` runs address 6 (doc/structures.md, The
        bank in ngspice).
+   * - 14
+     - SCE's setup and hold were searched with one stored level only. On the
+       kit's sdfxtp_1 at tt the 10 % push-out point is about 0.17 ns
+       storing 0 and 0.09 ns storing 1, so a value found with D = 0 and
+       SCD = 1 fails signoff's check with D = 1 and SCD = 0.
+     - high
+     - The plan searches every side state that can move a constraint and
+       writes the worst. SCE is searched with D and SCD unequal in both
+       orders.
+     - Not built yet. Issue 21 builds the search with a unit test that picks
+       the worse of two side states given unequal values in both orders.
+       Issue 25 builds uxt_sdff_1 and searches SCE both ways, and signoff
+       arcs of uxt_sdff_1 then check every SCE constraint item at both
+       corners. Until then the items of uxt_sdff_1 stand in signoff/pending.
+   * - 15
+     - The capture rule found removal on the wrong side. On the kit's dfrtp_1
+       at tt a RESET_B release 0.25 ns after CLK still loads 1, and Q stays
+       0 only from 0.30 ns, so a removal found where Q reaches its new value
+       is the recovery boundary seen from the late side.
+     - high
+     - A removal point passes when Q stays at its reset value with no glitch
+       above 10 % of vdd, and the search starts from the late side.
+     - Not built yet. Issue 23 builds uxt_dffr_1 with a unit test of the
+       removal rule on a recorded waveform in tests/cases/ in which a late
+       release still loads 1 and must not pass. signoff arcs of uxt_dffr_1
+       then check the removal items at both corners. Until then the items of
+       uxt_dffr_1 stand in signoff/pending.
+   * - 16
+     - The constraint budget was about ten times too small: about 220
+       searches a corner of 16 transients each, at 1.4 CPU-s a transient on
+       the extracted kit dfxtp_1, come to about 160 CPU-min for two corners.
+       A fault that times clock to Q from the wrong edge re-ran every session
+       of the cell.
+     - high
+     - Each bracket starts from the neighbouring grid point's answer and is
+       halved to 1 ps, a transient tests several offsets, its window and
+       step are set by halving, and one session is measured before the
+       budget line is written. Clock to Q has a session of its own.
+     - Not built yet. Issue 20 gives clock to Q its own session with the
+       fault clock_to_q_falling_edge, which re-runs that arc alone. Issue 21
+       builds the search, measures one search session and writes its CPU
+       figure into the budget line of doc/characterisation.md. Every
+       characterisation prints its CPU time, and ``taskset -c 0,1 bash
+       .ci/run`` on a clean clone must stay under 60 minutes.
+   * - 17
+     - The extracted array's ngspice run had no budget. The bank costs 55 to
+       80 CPU-s a simulated ns, and shift in, a window and shift out need
+       about 27 ns, which is 25 to 36 CPU-min.
+     - high
+     - ``make check`` runs one address with the scan flip-flops set by
+       initial conditions: a clear, a short window and one capture. The
+       whole sequence runs for every address outside CI, and the budget line
+       comes from one measured run.
+     - Not built yet. Issue 24 puts the counter's one-address run into
+       ``make check`` within a budget line, and issue 26 builds the scan
+       readout, whose analog run in ``make check`` prints its CPU time and
+       stays within its line while the whole sequence runs for every address
+       outside CI.
+   * - 18
+     - RUN crossed into the ring's clock unsynchronised. Released 0.1 ns after
+       a ring edge, it cuts the first counter bit's clock pulse below its
+       minimum width (169 to 208 ps in the kit), and the count can be off by
+       two or more. Icarus Verilog runs no timing checks, so no bench would
+       see it.
+     - medium
+     - Two flip-flops clocked by the counted edge synchronise RUN, and the
+       synchronised level enables the first bit's toggle through its D input.
+       No clock is gated.
+     - Not built yet. Issue 24 builds the counter and its synchroniser. Its
+       logic bench moves RUN across several offsets within one ring period,
+       and its analog run counts one address of the extracted bank, which is
+       where the review's case of RUN released near a ring edge belongs.
 
 Yield check against signoff
 ---------------------------

@@ -173,3 +173,86 @@ taper study has one.
 its node N near the nfet threshold, which turns the HI pfet fully on; the
 pfet diode does the same for the LO nfet. Neither output depends on a
 resistor or on the other output.
+
+## Flip-flop uxt_dff_1
+
+uxt_dff_1 is a static master-slave flip-flop of transmission gates with clocked
+feedback, and Q takes D at the rising edge of CLK. Two inverters inside the cell
+make clock_inverted and clock_buffered from CLK, so the pin is one gate load and
+the inner clock edges do not follow the driver's slew. D enters through an
+inverter. While CLK is low the master gate passes the inverted D onto node
+master, and the slave keeper, a clocked inverter, holds node slave. When CLK
+rises the master gate closes and the master keeper closes the master loop, and
+the slave gate opens, so slave takes the value that D had at the edge. The
+slave inverter drives the output inverter, so Q is never driven straight from a
+storage node.
+
+| pin | direction | gate load or drive |
+|---|---|---|
+| CLK | input | n 0.645 um and p 0.98 um, as pin A of uxt_inv_1 |
+| D | input | n 0.645 um and p 0.65 um |
+| Q | output | n 0.645 um and p 0.98 um, as uxt_inv_1 |
+| VPWR, VGND | supply | |
+| VPB, VNB | body | tied by uxt_tap_1 |
+
+The cell has 24 devices, as many as the kit's dfxtp_1, each of one finger with
+L 0.15 um. The keepers are series stacks of two nfets and two pfets whose clocked
+devices sit next to the storage node.
+
+| stage | input | output | conducts while | n W um | p W um |
+|---|---|---|---|---|---|
+| clock inverter | CLK | clock_inverted | | 0.645 | 0.98 |
+| clock buffer | clock_inverted | clock_buffered | | 0.645 | 0.98 |
+| data inverter | D | data_inverted | | 0.645 | 0.65 |
+| master gate | data_inverted | master | CLK low | 0.645 | 0.65 |
+| master inverter | master | master_inverted | | 0.645 | 0.98 |
+| master keeper | master_inverted | master | CLK high | 0.645 x 2 in series | 0.65 x 2 in series |
+| slave gate | master_inverted | slave | CLK high | 0.645 | 0.65 |
+| slave inverter | slave | slave_inverted | | 0.645 | 0.98 |
+| slave keeper | slave_inverted | slave | CLK low | 0.645 x 2 in series | 0.65 x 2 in series |
+| output inverter | slave_inverted | Q | | 0.645 | 0.98 |
+
+Under the relaxed rules every contacted terminal holds two licons side by side,
+which needs 0.61 um of diffusion across the finger: two licons of 0.17 um at the
+widened 0.19 um, with 0.04 um of enclosure on each side. So no device is
+narrower than the unit n finger of 0.645 um or the 0.65 um p finger of
+uxt_nand2_1, where the kit's latches use 0.36 to 0.42 um. The inner node of each
+keeper stack needs no contact, which the relaxed rules allow. The five inverters
+on the path from CLK to Q take the unit fingers of uxt_inv_1. The transmission
+gates, the keepers and the data inverter take the 0.65 um p finger, which keeps
+the storage nodes light. With 0.65 um pfets in the master and slave inverters as well, Q
+fell 19 ps later in the capture bench at 5 fF and tt (207.7 against 188.4 ps)
+and rose within 1 ps of the same time.
+
+The layout is not drawn yet. uxt_dff_1 has no generator call, so it has no
+sites, area or cut counts and stands in none of the tables above, and its
+checks stand in signoff/pending. The kit's sky130_fd_sc_hd__dfxtp_1 has 16
+sites, 24 devices and 20.02 um2, and the specification row dff_1_area sets
+our limit.
+
+### Capture bench
+
+cells/uxt_dff_1/capture.spice (tt, 1.8 V, 25 C) and capture_ss.spice (ss,
+1.6 V, 100 C) clock four copies of the schematic netlist on one CLK and one D,
+with 5, 10, 20 and 50 fF on Q. The period is 4 ns and every edge a 60 ps ramp.
+D changes 1.5 ns before a rising edge. It also carries a pulse of 0.5 ns while
+CLK is high, 1 ns after an edge, and one of 0.2 ns while CLK is low, ending
+1 ns before an edge. After each of the eight rising edges Q must come
+within 5 % of the supply to the value that D had at the edge and stay within
+10 % until the next edge. A miss prints a line that starts with mismatch, and
+the deck then exits with status 1. Clock to Q is timed from CLK at 50 % to Q at
+50 %.
+
+| load | tt rise ps | tt fall ps | ss rise ps | ss fall ps |
+|---|---|---|---|---|
+| 5 fF | 200.7 | 188.4 | 300.8 | 281.5 |
+| 10 fF | 239.1 | 207.1 | 353.9 | 309.4 |
+| 20 fF | 314.8 | 240.8 | 458.4 | 360.3 |
+| 50 fF | 540.5 | 338.4 | 769.9 | 508.6 |
+
+Both decks capture at every load. The figures come from `ngspice -b
+cells/uxt_dff_1/capture.spice` and `ngspice -b cells/uxt_dff_1/capture_ss.spice`,
+run in the project root on build/spice/uxt_dff_1.spice and the model files that
+`make sizing` writes. Q rises more slowly than it falls at every load, and the
+more so the larger the load, as uxt_inv_1 does, whose fingers the output
+inverter has.
