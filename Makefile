@@ -127,14 +127,14 @@ sizing: $(SCHEMATICS:%=build/spice/%.spice)
 	done
 
 # CHECKS
-# make check runs as many steps at once as make -j allows. The unit tests,
-# the power report and the yield check wait for what they read, and the
-# signoff run for them. The comparison with the kit and the bank's analog
-# run wait for the Liberty, so that they do not hold back the views that
-# the signoff run needs, and then go on beside it. The chain bench reads
+# make check runs as many steps at once as make -j allows. The signoff run
+# is the longest step, so it starts as soon as the views, the block and the
+# chains' extractions are built, and the other checks go on beside it in
+# the order of check's prerequisites. The bank's analog run waits for the
+# Liberty, so that it does not hold back the views. The chain bench reads
 # the rejected chain's extraction beside the built one's, which signoff
-# passes it.
-.PHONY: unit-tests check-power check-yield check-compare signoff-run
+# passes it. The comparison with the kit runs outside make check (README).
+.PHONY: unit-tests check-power check-yield signoff-run
 
 test:
 	@$(timed) tclsh tests/all.tcl
@@ -148,13 +148,10 @@ check-power: views
 check-yield: views block
 	@$(MAKE) --no-print-directory yield
 
-signoff-run: views block unit-tests check-power check-yield $(CHAIN_EXTRACTED)
+signoff-run: views block $(CHAIN_EXTRACTED)
 	@$(timed) signoff run signoff/uxtaper.toml
 
-check-compare: views
-	@$(MAKE) --no-print-directory compare
-
-check: signoff-run check-compare bank-analog-ci
+check: signoff-run unit-tests check-power check-yield bank-analog-ci
 
 # POWER REPORT
 # OpenSTA's timing and power reports on the bank from the committed views at

@@ -53,7 +53,7 @@ proc steps::read_log {path} {
     set steps {}
     set pattern {make (\S+): ([0-9.]+) s wall, ([0-9.]+) s user, ([0-9.]+) s sys, from ([0-9.]+)$}
     foreach line [split $text \n] {
-        if {![string match "* s wall*" $line]} {
+        if {![regexp {make \S+: [0-9.]+ s wall} $line]} {
             continue
         }
         if {![regexp $pattern $line -> name wall user system start]} {

@@ -10,7 +10,7 @@ are drawn 0.02 um wider than the kit's minimum.
 ## Building and checking
 
     make          # netlists, layouts, GDS, LEF, Liberty and Verilog under build/, then the committed views
-    make -j2 check  # the views, the routed block, the comparison with the kit, the bank in ngspice, the unit tests, the power report, the yield check and signoff run whole
+    make -j2 check  # the views, the routed block, the bank in ngspice, the unit tests, the power report, the yield check and signoff run whole
     make yield    # the relaxed-rule deck on every built GDS, as a table of cell, rule and markers
     make char     # characterise every drawn cell at both corners again (CELL=... CORNER=... for one)
     make sizing   # the ngspice runs on schematic netlists behind doc/cells.md
@@ -22,11 +22,18 @@ are drawn 0.02 um wider than the kit's minimum.
 
 `make -j$(nproc) check` is the test command; `.ci/run` installs what is missing
 and calls it. make runs as many steps at once as -j allows and hands its free
-job slots to the ngspice runners inside the steps, so the characteriser, the
-comparison, the taper study and the bank's runs share the cores with the other
-steps. Each step prints its wall and CPU time and when it started, and `.ci/run`
-ends with a table of the steps and of any stretch in which a core idled for
-more than a minute (doc/budget.md).
+job slots to the ngspice runners inside the steps, so the characteriser and the
+bank's runs share the cores with the other steps. Each step prints its wall and
+CPU time and when it started, and `.ci/run` ends with a table of the steps and
+of any stretch of over a minute in which the cores together idled for half a
+core or more (doc/budget.md).
+
+The comparison with the kit, `make compare`, is not part of make check. It gates
+nothing of signoff's and costs about 4.5 CPU-min with the kit's extraction, which
+the CI budget on two cores cannot hold beside the flip-flops to come. Run it
+after any change to a cell's devices, drive or wiring, because it fails when
+uxt_inv_8 or uxt_inv_16 has more resistance from pin A to its gates than the
+kit's cell.
 
 ## Using the library
 
