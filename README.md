@@ -26,7 +26,10 @@ job slots to the ngspice runners inside the steps, so the characteriser and the
 bank's runs share the cores with the other steps. Each step prints its wall and
 CPU time and when it started, and `.ci/run` ends with a table of the steps and
 of any stretch of over a minute in which the cores together idled for half a
-core or more (doc/budget.md).
+core or more (doc/budget.md). `taskset -c 0,1 bash .ci/run` on a clean clone of
+commit ac5af29 with an empty HOME passed in 42 min 23 s, 82.7 CPU-min, which is
+inside the 60 minutes of CI but not yet inside the 38 minutes planned for the
+flip-flops to fit.
 
 The comparison with the kit, `make compare`, is not part of make check. It gates
 nothing of signoff's and costs about 4.5 CPU-min with the kit's extraction, which

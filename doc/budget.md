@@ -138,3 +138,61 @@ at 100 fF at tt and 4.8731 % at ss.
 | uxt_clkbuf_8 skew | tt and ss | 6 | 198.0, 84.4 |
 
 ## Steps on two cores
+
+The table is the one that `.ci/run` printed at the end of `taskset -c 0,1 bash
+.ci/run` on a clean clone of commit ac5af29 with an empty HOME. The run passed,
+with the verdict SIGNOFF OPEN and 601 unit tests passed, in 2543 s, 42 min 23 s.
+Start is counted from the first step. The cores column is CPU over wall, so a
+step that shares the two cores with others shows less than its own use of them.
+
+| step | start (s) | wall (s) | CPU (s) | cores |
+|---|---|---|---|---|
+| cell netlists (12) | 0 | 1.3 | 1.0 | 0.76 |
+| cell layouts (12) | 1 | 7.5 | 8.5 | 1.14 |
+| ring netlists (9) | 9 | 0.1 | 0.1 | 0.68 |
+| chain netlists (6) | 9 | 0.3 | 0.4 | 1.32 |
+| ring layouts (9) | 9 | 6.6 | 12.0 | 1.82 |
+| chain layouts (6) | 14 | 4.3 | 7.1 | 1.65 |
+| chain Verilog (6) | 18 | 0.4 | 0.4 | 0.95 |
+| extractions (18) | 19 | 28.0 | 53.0 | 1.89 |
+| build/lef/uxtaper_route.tlef | 35 | 0.0 | 0.0 | 0.96 |
+| build/block/uxt_bank.v | 35 | 0.0 | 0.0 | 1.00 |
+| build/block/analog/uxt_bank.schematic.spice | 46 | 0.1 | 0.1 | 1.00 |
+| liberty | 46 | 635.3 | 928.9 | 1.46 |
+| bank-view | 47 | 0.0 | 0.0 | 1.00 |
+| bank-bench | 48 | 0.1 | 0.1 | 0.95 |
+| build/block/uxt_bank.odb | 72 | 263.9 | 272.4 | 1.03 |
+| build/block/uxt_bank.gds | 424 | 6.0 | 5.9 | 1.00 |
+| build/block/analog/uxt_bank.spice | 478 | 51.3 | 51.1 | 1.00 |
+| verilog | 681 | 0.0 | 0.0 | 1.00 |
+| bank-analog-ci | 681 | 789.7 | 651.7 | 0.83 |
+| views | 681 | 0.0 | 0.0 | 0.74 |
+| signoff-run | 681 | 1861.7 | 2818.1 | 1.51 |
+| unit-tests | 1471 | 62.1 | 40.0 | 0.64 |
+| power | 1533 | 1.4 | 0.7 | 0.50 |
+| yield | 1535 | 122.6 | 109.8 | 0.90 |
+
+The steps took 4962 CPU-s, 82.7 CPU-min, in 2543 s wall, so the two cores were
+busy for 97.6 % of the run. The sampler found one stretch of over 60 s with half
+a core or more idle, from 2381 to 2461 s, 80 s near the end of the signoff run,
+when only its last checks ran. That stretch lies inside signoff's own
+scheduling.
+
+| step | issue's run of bce5254 | run of ac5af29 |
+|---|---|---|
+| whole run, wall | 49 min 42 s | 42 min 23 s |
+| whole run, CPU | 86.4 CPU-min | 82.7 CPU-min |
+| make liberty | 324 s wall, 10.7 CPU-min | 635 s wall, 15.5 CPU-min |
+| signoff run | about 28 min wall | 1862 s wall, 47.0 CPU-min |
+| faults in the signoff run | 304 s wall | 236 s wall |
+| bank's analog run, address 6 | 539 s on one core, the other idle | 790 s beside the signoff run |
+| comparison with the kit | 92 s wall, 3.0 CPU-min | not in make check |
+
+The run is under the 60 minutes of CI but not under the 38 minutes set for it.
+Note that the same work cost more CPU on this machine than in the issue's run:
+the characterisation took 15.5 CPU-min against 10.7. CPU times also move from
+run to run here: the characteriser's session of the arc of uxt_clkbuf_8 at tt
+took 87.1 CPU-s in this run, 77.2 CPU-s in the run before it and 99.4 CPU-s
+alone on an idle core. The cores were kept busy, so what remains is
+CPU time. The largest items left are the signoff run's own logic and arcs
+checks, the characterisation and the bank's analog run.

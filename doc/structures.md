@@ -174,35 +174,37 @@ run that trial.
 
 ### Results
 
-From `signoff run signoff/uxtaper.toml` on this machine after `make views`
-with every ring drawn, on the tree of commit 70082c4, eight benches at a
-time. Times are in ps and errors are the walk against ngspice. A bold
+From the signoff run of `taskset -c 0,1 bash .ci/run` on a clean clone of
+commit ac5af29, two cores shared with the other steps of make check
+(doc/budget.md). Times are in ps and errors are the walk against ngspice. A bold
 error misses its 5 % row and stands in signoff/pending.
 
 | ring | stages | size um | area um2 | corner | period | high | period error % | high error % | swing % | start | stop | bench CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| uxt_ring_inv_1 | NAND + 30 | 25.30 x 5.44 | 152.03 | tt | 2834.9 | 1416.6 | -2.26 | -2.07 | 100.05 | 0.054 | 0.309 | 6.4 |
-| | | | | ss | 4288.9 | 2144.5 | **-5.22** | -5.00 | 100.06 | 0.055 | 0.338 | 5.3 |
-| uxt_ring_inv_2 | NAND + 30 | 33.58 x 5.44 | 201.04 | tt | 2469.0 | 1221.7 | -1.06 | -1.14 | 100.00 | 0.058 | 0.324 | 12.6 |
-| | | | | ss | 3693.3 | 1830.7 | -3.90 | -4.03 | 100.01 | 0.059 | 0.312 | 10.0 |
-| uxt_ring_inv_4 | NAND + 30 | 46.92 x 5.44 | 280.02 | tt | 2518.4 | 1233.0 | 0.57 | 0.29 | 100.01 | 0.061 | 0.325 | 31.2 |
-| | | | | ss | 3735.6 | 1834.5 | -2.28 | -2.68 | 100.00 | 0.064 | 0.306 | 26.2 |
-| uxt_ring_inv_8 | NAND + 2 + 30 | 85.56 x 5.44 | 508.76 | tt | 2800.6 | 1392.1 | -1.59 | -1.75 | 99.95 | 0.059 | 0.320 | 86.0 |
-| | | | | ss | 4156.8 | 2069.2 | -3.87 | -3.99 | 99.94 | 0.060 | 0.301 | 73.7 |
-| uxt_ring_inv_16 | NAND + 2 + 30 | 146.28 x 5.44 | 868.23 | tt | 2920.2 | 1441.7 | -3.19 | -3.55 | 99.93 | 0.062 | 0.291 | 207.4 |
-| | | | | ss | 4301.3 | 2127.9 | **-5.75** | **-6.09** | 99.93 | 0.064 | 0.344 | 159.8 |
-| uxt_ring_buf_4 | NAND + 15 | 41.40 x 5.44 | 247.34 | tt | 2688.3 | 1217.9 | -1.19 | -2.59 | 100.01 | 0.086 | 0.297 | 22.3 |
-| | | | | ss | 3999.4 | 1833.0 | -2.15 | -3.49 | 100.01 | 0.088 | 0.331 | 11.4 |
-| uxt_ring_buf_8 | NAND + 15 | 57.96 x 5.44 | 345.37 | tt | 3138.7 | 1357.4 | -1.98 | -3.63 | 100.00 | 0.082 | 0.326 | 32.1 |
-| | | | | ss | 4650.0 | 2044.2 | -2.40 | -3.86 | 100.00 | 0.084 | 0.317 | 45.2 |
-| uxt_ring_clkbuf_8 | NAND + 2 + 15 | 129.72 x 5.44 | 770.19 | tt | 3671.3 | 1863.0 | -2.97 | -4.64 | 99.98 | 0.045 | 0.049 | 87.7 |
-| | | | | ss | 5474.2 | 2826.5 | -3.77 | **-5.06** | 99.98 | 0.046 | 0.200 | 123.3 |
-| uxt_ring_clkbuf_16 | NAND + 2 + 15 | 210.68 x 5.44 | 1249.48 | tt | 5859.5 | 2904.2 | **-6.92** | **-5.81** | 100.04 | 0.028 | 0.300 | 209.3 |
-| | | | | ss | 7853.4 | 3962.4 | **-7.28** | **-5.81** | 100.03 | 0.032 | 0.327 | 151.7 |
+| uxt_ring_inv_1 | NAND + 30 | 25.30 x 5.44 | 152.03 | tt | 2834.9 | 1416.6 | -2.26 | -2.07 | 100.05 | 0.054 | 0.261 | 5.2 |
+| | | | | ss | 4288.9 | 2144.5 | **-5.22** | -5.00 | 100.06 | 0.055 | 0.282 | 4.1 |
+| uxt_ring_inv_2 | NAND + 30 | 33.58 x 5.44 | 201.04 | tt | 2469.0 | 1221.7 | -1.05 | -1.14 | 100.00 | 0.058 | 0.272 | 7.8 |
+| | | | | ss | 3693.3 | 1830.7 | -3.90 | -4.03 | 100.01 | 0.059 | 0.263 | 6.9 |
+| uxt_ring_inv_4 | NAND + 30 | 46.92 x 5.44 | 280.02 | tt | 2518.4 | 1233.0 | 0.57 | 0.29 | 100.01 | 0.061 | 0.272 | 23.3 |
+| | | | | ss | 3735.6 | 1834.5 | -2.28 | -2.68 | 100.00 | 0.064 | 0.258 | 19.9 |
+| uxt_ring_inv_8 | NAND + 2 + 30 | 85.56 x 5.44 | 508.76 | tt | 2800.6 | 1392.1 | -1.59 | -1.75 | 99.95 | 0.059 | 0.268 | 57.9 |
+| | | | | ss | 4156.8 | 2069.2 | -3.87 | -3.99 | 99.94 | 0.060 | 0.254 | 44.1 |
+| uxt_ring_inv_16 | NAND + 2 + 30 | 146.28 x 5.44 | 868.23 | tt | 2920.6 | 1441.8 | -3.20 | -3.56 | 99.97 | 0.062 | 0.246 | 153.1 |
+| | | | | ss | 4301.2 | 2127.8 | **-5.75** | **-6.09** | 99.98 | 0.064 | 0.285 | 113.5 |
+| uxt_ring_buf_4 | NAND + 15 | 41.40 x 5.44 | 247.34 | tt | 2688.3 | 1217.8 | -1.19 | -2.59 | 100.01 | 0.086 | 0.251 | 19.8 |
+| | | | | ss | 3999.4 | 1833.0 | -2.15 | -3.49 | 100.01 | 0.088 | 0.276 | 13.3 |
+| uxt_ring_buf_8 | NAND + 15 | 57.96 x 5.44 | 345.37 | tt | 3138.7 | 1357.4 | -1.98 | -3.63 | 100.00 | 0.082 | 0.272 | 27.9 |
+| | | | | ss | 4649.9 | 2044.2 | -2.40 | -3.86 | 100.00 | 0.084 | 0.265 | 36.3 |
+| uxt_ring_clkbuf_8 | NAND + 2 + 15 | 129.72 x 5.44 | 770.19 | tt | 3671.6 | 1863.1 | -2.98 | -4.64 | 99.99 | 0.045 | 0.066 | 55.9 |
+| | | | | ss | 5474.6 | 2826.7 | -3.78 | **-5.07** | 99.99 | 0.046 | 0.179 | 81.6 |
+| uxt_ring_clkbuf_16 | NAND + 2 + 15 | 210.68 x 5.44 | 1249.48 | tt | 5859.5 | 2904.2 | **-6.92** | **-5.81** | 100.04 | 0.028 | 0.253 | 144.8 |
+| | | | | ss | 7853.4 | 3962.4 | **-7.28** | **-5.81** | 100.03 | 0.032 | 0.273 | 99.3 |
 
-Size is the LEF's and area signoff's area figure. The nine benches took 1302
-CPU-s, 21.7 CPU-min, with eight sharing the machine; alone, the first three
-rings' benches ran about a third faster. Of the 90 ring rows 82 pass. The
+Size is the LEF's and area signoff's area figure. The nine benches took 915
+CPU-s, 15.2 CPU-min, in that run, against 1302 CPU-s with the longer run
+window of the bench before (commit 70082c4, eight benches sharing the
+machine). signoff extracts the wide rings again on each run, which alone can
+move the period of the uxt_clkbuf_16 ring by 10 ps. Of the 90 ring rows 82 pass. The
 misses are the ring of uxt_inv_1 at ss, the high time of the uxt_clkbuf_8 ring
 at ss, and the rings of uxt_inv_16 at ss and of uxt_clkbuf_16 at both corners,
 where the walk runs fastest (Supply of the wide rings, below).
