@@ -599,7 +599,7 @@ cases of its own on one core. It ran no ngspice, signoff or make check.
      - medium
      - The files are removed from the repository, and the test writes under
        build/ and removes its folder.
-     - The clean tree after make check.
+     - The clean clone of the run of ac5af29 had no change after make check.
    * - 7
      - A tick count of 0x10 or 010 in /proc was read as 16 or 8.
      - low
@@ -630,5 +630,7 @@ cases of its own on one core. It ran no ngspice, signoff or make check.
      - The table of steps on two cores and the CI time under 38 minutes were
        not in the documents yet.
      - medium
-     - The run of doc/budget.md, Steps on two cores, gives both.
+     - The run of ac5af29 in doc/budget.md, Steps on two cores, gives the
+       table and the time, 42 min 23 s, which misses the 38 minutes; the item
+       stays open.
      - doc/budget.md and the README.
