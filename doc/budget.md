@@ -9,8 +9,8 @@ costliest benches to make room.
 
 - `.ci/run` calls `make -j$(nproc) check`, so make runs as many steps at once as
   there are cores. The Magic runs, the extractions, the characteriser, the
-  OpenROAD flow, the comparison with the kit, the bank's analog run, the unit
-  tests, the yield check and the signoff run are all steps of one make.
+  OpenROAD flow, the bank's analog run, the unit tests, the yield check and the
+  signoff run are all steps of one make.
 - Every ngspice runner of the project goes through one worker pool, char/pool.tcl:
   the characteriser, the comparison, the taper study, the bank's analog run, the
   ring and chain benches and the characteriser's sessions. Under make -j the pool
@@ -26,9 +26,12 @@ costliest benches to make room.
   the table below is longer than it would be alone.
 - The same file holds the one reader of a process's CPU time from /proc and the
   one reader of the `times` output that each ngspice run leaves in its folder.
-- The comparison with the kit and the bank's analog run wait for the Liberty, so
-  that they do not hold back the views that the signoff run needs. They then run
-  beside the signoff run.
+- The signoff run starts as soon as the views, the block and the chains'
+  extractions are built. The unit tests, the power report, the yield check and
+  the bank's analog run go on beside it. The bank's analog run waits for the
+  Liberty, so that it does not hold back the views.
+- The comparison with the kit is not part of make check, for the reason that the
+  README gives.
 - The flow and the GDS script of the bank read every LEF and layout of build/, so
   they wait for the structures as well.
 - make keeps every file that it builds (`.NOTINTERMEDIATE`). Before, make removed
