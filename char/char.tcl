@@ -369,14 +369,9 @@ proc char::merge {corner cells} {
     liberty::read $path.part
     # An unchanged Liberty keeps its time, so that make does not rebuild
     # what reads it.
-    if {[file readable $path]} {
-        set handle [open $path]
-        set before [read $handle]
-        close $handle
-        if {$before eq $text} {
-            file delete $path.part
-            return $path
-        }
+    if {[file readable $path] && [pool::read_text $path "char: no Liberty"] eq $text} {
+        file delete $path.part
+        return $path
     }
     file rename -force $path.part $path
     return $path
