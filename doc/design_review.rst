@@ -334,12 +334,13 @@ its own and found ten faults. Each row says what we ran to confirm it.
    * - 1
      - The clock buffer skew rows held one load only. Our uxt_clkbuf_8 then
        passed at 50 fF but was -10 % at 10 fF, +20 % at 200 fF and +6.7 % on the
-       third buffer of a chain, in ``signoff sim`` on the extracted cell.
+       third buffer of a chain at 50 fF, in ``signoff sim`` on the extracted
+       cell.
      - high
      - Each stage is balanced by itself, with 8 and 20 p fingers in
        uxt_clkbuf_8 and 10 and 40 in uxt_clkbuf_16. The rows hold the skew at
-       10, 50 and 200 fF for each x8 and in a chain, and state the ramp as 0 to
-       100 %.
+       10, 50 and 200 fF for each x8 and in a chain of the cell at 50 fF for
+       each x8, and state the ramp as 0 to 100 %.
      - Spec rows clkbuf_8_skew, clkbuf_8_chain_skew, clkbuf_16_skew and
        clkbuf_16_chain_skew at both corners.
    * - 2

@@ -139,18 +139,23 @@ and the enable on B.
 
 **Clock buffers** (cells/uxt_clkbuf_8/skew.spice and cells/uxt_clkbuf_16/skew.spice).
 The first stage is sqrt(8 / 1) = 2.83 unit fingers, rounded to 3, and sqrt(16 /
-1) = 4. A clock buffer must keep rise and fall delay equal over its whole range
-of load and in a chain of itself, where its input edge is its own output edge.
+1) = 4. A clock buffer must keep rise and fall delay equal over its range of
+load and in a chain of itself, where its input edge is its own output edge.
 A pair of stages that only cancel each other's imbalance at one load does not
 do that: our first uxt_clkbuf_8, balanced at 50 fF alone, was -10 % at 10 fF,
-+20 % at 200 fF and +6.7 % in a chain. So each stage now takes enough p fingers
-to be balanced on its own, and the sign-off rows hold the skew within 5 % from
-10 to 200 fF for each x8 of drive and on the third buffer of a chain. The
-fingers were chosen on the extracted cells with `signoff sim
-signoff/uxtaper.toml clkbuf_8_skew --at cload=...` and the same for
-clkbuf_16_skew.
++20 % at 200 fF and +6.7 % on the third buffer of a chain with 50 fF on each
+output. So each stage now takes enough p fingers to be balanced on its own,
+and the sign-off rows hold the skew within 5 % on the cell alone from 10 to
+200 fF for each x8 of drive, and on the third buffer of a chain of the cell
+with 50 fF on each output for each x8. The fingers were chosen on the
+extracted cells with `signoff sim signoff/uxtaper.toml clkbuf_8_skew --at
+cload=...` and the same for clkbuf_16_skew.
 
-| cell | p fingers, first and output stage | worst skew alone | at | skew in a chain |
+The rows judge no other chain. In a chain of the bare cell, each output loaded
+by the next buffer's input alone, uxt_clkbuf_8 misses 5 % at ss_100C_1v60. No
+bench of ours loads a chain that way.
+
+| cell | p fingers, first and output stage | worst skew alone | at | skew in a chain at 50 fF for each x8 |
 |---|---|---|---|---|
 | uxt_clkbuf_8 | 8, 20 | 3.92 % | ss_100C_1v60, 10 fF | -1.83 % at tt_025C_1v80 |
 | uxt_clkbuf_16 | 10, 40 | 4.87 % | ss_100C_1v60, 100 fF | -3.53 % at tt_025C_1v80 |
